@@ -1,0 +1,50 @@
+* Input switch and input resistance
+.subckt input_switch VDD VSS SP SN T50 CAL PH1 PH1_N PH2 PH2_N S VP
+
+* calibration select
+XMCI1 CAL_N CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum inverter, static input
+XMCI2 CAL_N CAL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice n for a mid-rail trip
+
+* switch gates, shunt phase 1 (P1S), shunt phase 2 (P2S), calibration phases (P1C, P2C)
+XNOR1 P1S PH1_N CAL VDD VSS input_switch_nor2
+XNOR2 P2S PH2_N CAL VDD VSS input_switch_nor2
+XNOR3 P1C PH1_N CAL_N VDD VSS input_switch_nor2
+XNOR4 P2C PH2_N CAL_N VDD VSS input_switch_nor2
+
+* shunt path: the terminal into R and the terminal onto VP swap each ramp
+* W/L=4u/0.3u: about 0.5 kOhm on, small enough that its drift does not upset the TC balance
+XMS1 SP P1S A VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; SP into R, same size in every path so both phases see equal R
+XMS2 SN P1S VP VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; SN onto VP
+XMS3 SN P2S A VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; SN into R
+XMS4 SP P2S VP VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; SP onto VP
+
+* calibration path: the tap enters after Rc, ground enters through Rc
+XMC1 T50 P1C M VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; tap into R after Rc, its own 45.8 kOhm stands in for Rc
+XMC2 VSS P1C VP VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; ground onto VP
+XMC3 VSS P2C A VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; ground into R through Rc
+XMC4 T50 P2C VP VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; tap onto VP
+
+* Rc, equal to the Thevenin resistance of the 50 mV tap (50k parallel 550k)
+XRC A M VSS rppd w=0.5u l=90u ; 45.8 kOhm at tt
+
+* Rrest, rppd with an rhigh section whose -2300 ppm/K cancels the rppd drift
+XRR1 M N1 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
+XRR2 N1 N2 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
+XRR3 N2 N3 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
+XRR4 N3 N4 VSS rppd w=0.5u l=70.9u ; trims the path to 250 kOhm with the switch
+XRH1 N4 S VSS rhigh w=0.5u l=5.4u ; 17.7 kOhm, cancels the +170 ppm/K of the rppd sections and the switch
+
+* wire loads
+XW1 A VSS cparasitic c=4f
+XW2 M VSS cparasitic c=4f
+XW3 VP VSS cparasitic c=10f
+XW4 S VSS cparasitic c=6f
+.ends input_switch
+
+* NOR2 for the switch gates
+.subckt input_switch_nor2 Y A B VDD VSS
+XMN1 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, drives one switch gate
+XMN2 Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, drives one switch gate
+XMP1 X A VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; series pair, four times n
+XMP2 Y B X VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; series pair, four times n
+.ends input_switch_nor2
