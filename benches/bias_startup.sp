@@ -58,8 +58,8 @@ meas tran t_ready when ready_margin=0 rise=1 td=$&t_low
 meas tran ready_vdd find v(vdd) at=$&t_ready
 echo "ready_vdd_v = $&ready_vdd"
 
-* count READY rises over the whole run
-let high = ready_margin gt 0
+* count READY rises above 0.3 V
+let high = (ready_margin gt 0) * (v(vdd) gt 0.3)
 let n = length(time)
 let edges = high[1,n-1] - high[0,n-2]
 let rises = mean(edges gt 0) * (n - 1)

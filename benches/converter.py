@@ -178,7 +178,7 @@ RCS css cs 1k
 XDUT vdd 0 sp sn vref en pulse slope ready cs t5 t4 t3 t2 t1 t0 fount_tally
 CPL pulse 0 100f
 .options method=gear reltol=1e-4
-.tran 10n {stop_us}u
+.tran 100n {stop_us}u
 .control
 save v(pulse) v(slope) v(xdut.out) v(xdut.vp) v(xdut.t500) v(xdut.xin.p1s) i(VDD)
 run
@@ -257,7 +257,7 @@ ROUT out_s out 1k
 XM IB IB VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends load_mirror
 .options method=gear reltol=1e-4
-.tran 10n 50u
+.tran 100n 50u
 .control
 save v(out) v(t500) v(xin.p1s)
 run

@@ -29,7 +29,7 @@ XDUT vdd 0 sp sn vref en pulse slope ready cs t5 t4 t3 t2 t1 t0 fount_tally
 CPL pulse 0 100f
 
 .options method=gear reltol=1e-4
-.tran 10n 170u
+.tran 100n 170u
 .control
 save v(pulse)
 

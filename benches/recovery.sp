@@ -1,0 +1,49 @@
+recovery from zero and reversed input
+.include $ROOT/cells/fount_tally.spice
+.include $ROOT/benches/shunt_model.spice
+
+* supply, reference and enable
+VDD vdd 0 pwl(0 0 10u {vdd})
+VREF vref_s 0 0.6
+RREF vref_s vref 1k
+REN vdd en 1k
+
+* shunt: zero, then charging current (reversed), then 2.5 mV from 6 ms
+VCT ctrl 0 pwl(0 0 3m 0 3.01m -5m 6m -5m 6.01m 2.5m)
+XSH sp sn 0 ctrl shunt_model
+
+* code 32 from logic-level drivers
+VT5 t5s 0 pwl(0 0 10u {vdd})
+RT5 t5s t5 1k
+RT4 0 t4 1k
+RT3 0 t3 1k
+RT2 0 t2 1k
+RT1 0 t1 1k
+RT0 0 t0 1k
+RCS 0 cs 1k
+
+XDUT vdd 0 sp sn vref en pulse slope ready cs t5 t4 t3 t2 t1 t0 fount_tally
+CPL pulse 0 100f
+
+.options method=gear reltol=1e-4
+.tran 100n 7.2m
+.control
+save v(pulse) v(xdut.swap)
+run
+
+* swaps seen while parked
+meas tran tswap1 when v(xdut.swap)=0.6 cross=1 from=0.5m to=6m
+meas tran tswap2 when v(xdut.swap)=0.6 cross=2 from=0.5m to=6m
+let swap_gap_us = (tswap2 - tswap1)*1e6
+echo "swap_gap_us = $&swap_gap_us"
+
+* first pulse after the load returns, then two whole periods
+meas tran tp1 when v(pulse)=0.6 rise=1 from=6.01m
+meas tran tp2 when v(pulse)=0.6 rise=2 from=6.01m
+meas tran tp3 when v(pulse)=0.6 rise=3 from=6.01m
+let resume = (tp1 - 6.01e-3)*1e6
+let rate = 2/(tp3 - tp1)/1000
+echo "resume_us = $&resume"
+echo "pulse_khz = $&rate"
+.endc
+.end

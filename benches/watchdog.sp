@@ -1,0 +1,44 @@
+watchdog period and repeated SWAP toggles
+
+* supplies, one for the watchdog alone
+VDD vdd 0 {vdd}
+VWD vdd_wd 0 {vdd}
+
+XBIAS vdd 0 vdd ready ib_otaa ib_otab ib_win ib_hand ib_wd ib_os bias
+
+* HAND edges 0.8 ms apart, below the shortest period, then HAND stands still from 1.65 ms
+VHAND hand_src 0 PWL(0 0 50u 0 50.005u {vdd} 850u {vdd} 850.005u 0 1650u 0 1650.005u {vdd})
+RHAND hand_src hand 1k
+XWD vdd_wd 0 ib_wd hand swap watchdog
+CSWAP swap 0 5f
+
+.options method=gear reltol=1e-4
+.control
+save v(vdd) v(hand) v(swap) i(vwd)
+tran 50n 8.15m 0 100n
+let half = 0.5 * mean(v(vdd))
+let last_edge = 1.65e-3
+
+* SWAP edges, counted as crossings of half supply
+let n = length(time)
+let high = v(swap) gt $&half
+let flips = abs(high[1,n-1] - high[0,n-2])
+let later = time[1,n-1]
+let early = floor(mean(flips * (later lt last_edge) * (later gt 10e-6)) * (n - 1) + 0.5)
+echo "early_toggles = $&early"
+
+* first toggle after the last HAND edge
+meas tran first_toggle when v(swap)=$&half cross=1 td=$&last_edge
+let period = (first_toggle - last_edge) * 1e3
+echo "period_ms = $&period"
+
+* toggles over the 6.5 ms after the last HAND edge
+let count = floor(mean(flips * (later gt last_edge)) * (n - 1) + 0.5)
+echo "toggle_count = $&count"
+
+* watchdog supply current while HAND stands still
+meas tran i_wd avg i(vwd) from=2m to=8m
+let supply_ua = -i_wd * 1e6
+echo "supply_ua = $&supply_ua"
+.endc
+.end

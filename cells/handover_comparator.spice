@@ -1,0 +1,69 @@
+* handover comparator
+.subckt handover_comparator VDD VSS OUT VP VC IB HAND HAND_N
+
+* bias mirror
+XMB0 IB IB VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode on the bias input, 100 nA
+XMTA TA IB VDD VDD sg13_lv_pmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; tail of the OUT pair, matched to the VP pair tail
+XMTB TB IB VDD VDD sg13_lv_pmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; tail of the VP pair
+
+* level shift for the VP pair, matched followers
+XMF1 VPS IB VDD VDD sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; follower bias
+XMF2 VSS VP VPS VPS sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; follower
+XMF3 GNS IB VDD VDD sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; follower bias
+XMF4 VSS VSS GNS GNS sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; follower
+
+* input pairs, each in its own well
+XMA1 N2 OUT TA TA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA2 N1 VC TA TA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB1 N1 VPS TB TB sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB2 N2 GNS TB TB sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* first load, diodes with cross-coupled gain boost
+XML1 N1 N1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XML2 N2 N2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XML3 N1 N2 VSS VSS sg13_lv_nmos w=0.24u l=0.5u as=0.0816p ad=0.0816p ps=1.16u pd=1.16u
+XML4 N2 N1 VSS VSS sg13_lv_nmos w=0.24u l=0.5u as=0.0816p ad=0.0816p ps=1.16u pd=1.16u
+
+* second stage
+XMS1 P1 N1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMS2 P2 N2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP1 P1 P1 VDD VDD sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP2 P2 P2 VDD VDD sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP3 P1 P2 VDD VDD sg13_lv_pmos w=0.42u l=0.3u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMP4 P2 P1 VDD VDD sg13_lv_pmos w=0.42u l=0.3u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+
+* hysteresis, steered to the winning side
+XMNR1 NB IB VDD VDD sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; reference for the NMOS sink
+XMNR2 NB NB VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reference for the NMOS sink
+XMH0 NH NB VSS VSS sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; sets the hysteresis
+XMH1 NH HAND P1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; onto P1 while HAND is high
+XMH2 NH HAND_N P2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; onto P2 while HAND is low
+
+* third stage to a single output
+XMQ1 Q P1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMQ2 D4 P2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMQ3 D4 D4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMQ4 Q D4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMLK Q VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; leakage pull-down defines Q while the bias is off
+
+* output drivers
+XMI1 S1 Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMI2 S1 Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMI3 HAND S1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI4 HAND S1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI5 HAND_N HAND VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI6 HAND_N HAND VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* wire loads
+XW1 N1 VSS cparasitic c=1f
+XW2 N2 VSS cparasitic c=1f
+XW3 P1 VSS cparasitic c=1f
+XW4 P2 VSS cparasitic c=1f
+XW5 Q VSS cparasitic c=1f
+XW6 D4 VSS cparasitic c=1f
+XW7 TA VSS cparasitic c=1f
+XW8 TB VSS cparasitic c=1f
+XW9 VPS VSS cparasitic c=1f
+XW10 GNS VSS cparasitic c=1f
+XW11 S1 VSS cparasitic c=1f
+.ends handover_comparator

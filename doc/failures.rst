@@ -1,0 +1,25 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix taken.
+
+Input resistance drift
+   The first input path (17 kOhm of rhigh, switches of W/L = 2/0.5 um) moved by +0.25% at 85 C against
+   27 C at the typical corner (``resistance_tc``). The switches' on-resistance (about 1.4 kOhm) rises with
+   temperature, and both resistor materials have a positive second-order coefficient. The switches were
+   widened to 4/0.3 um and the rhigh section raised to 17.7 kOhm, which left 0.015% between -20 and 85 C
+   at typical. At the slow and fast corners the change is 0.21% and 0.20%, because the kit moves rhigh's
+   sheet resistance by 25% and rppd's by 10%, so the share of rhigh and the cancellation move with
+   process.
+
+Slow phase-generator bench
+   A 12 us transient of the phase generator took 74 s with a 0.2 ns step limit. Letting the solver choose
+   its own steps (gear integration, reltol 1e-4) took it to 8 s with the same edge times.
+
+Handover chatter
+   In the first whole-circuit run (typical corner, 50 mV, code 26) the handover comparator toggled three
+   to five times at each upward centre crossing, and the run stopped with 'timestep too small' during one
+   such burst. The OTA that takes over was parked at the 300 mV tap, while OUT sits at VP + 300 mV at that
+   moment, so connecting it pulled OUT down by about 30 mV for some 0.3 us, back across the handover
+   threshold. The phase generator now holds the new owner for about 1 us (0.8 to 1.1 us over the corners)
+   after each change, through a latch that a slow delay reopens.

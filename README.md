@@ -1,0 +1,73 @@
+# fount-tally
+
+fount-tally is a charge-metering voltage-to-frequency converter IP for IHP SG13G2. It turns the voltage
+across a low-side current shunt (0 to 50 mV) into pulses at 2 kHz/mV, 100 kHz at full scale, for a fuel
+gauge to count. It runs from the always-on 1.2 V rail (1.08 to 1.32 V) on less than 15 uA, from -20 to
+85 C.
+
+The shunt current charges a 5 pF integrating capacitor through a 250 kOhm resistor. A window comparator
+reverses the input at each edge of a 0.4 V window, so the integrator's output is a triangle whose half
+period is R·C·dV/Vs, and a one-shot gives one pulse for each half period. Two auto-zeroed OTAs take turns
+in a ping-pong: while one integrates, the other stores its nulling voltage on its auxiliary pair, and a
+second comparator hands the integration over at the window's centre. Because the input is reversed at
+each ramp, an OTA's residual offset enters the rate to second order only. After start-up, a
+successive-approximation search sets a six-bit capacitor trim against a 50 mV tap of the reference.
+
+```
+            +-------------+      +------------------------------+
+ SP ------->|             |  S   |  integrator_core             |   OUT
+ SN ------->| input_switch|----->|  OTA A <-> OTA B, storage    |-------+----------------+
+            |  Rc + Rrest |  VP  |  trim_array (Cfix + 6 bits)  |       |                |
+ VREF -+    +-------------+----->+------------------------------+       v                v
+       |          ^  ^                      ^  ^                +----------------+ +-------------------+
+       v          |  | PH1/PH2      INTx/NULx  |                | window         | | handover          |
+ +-----------+    |  +------------+--------+   |                | comparator     | | comparator        |
+ | reference |    |               | phase_ |<--+--- SWAP ---+   +----------------+ +-------------------+
+ | divider   |----+ T50           | gener- |<---------------|------- SLOPE ---+         | HAND
+ +-----------+  T100 T300 T500    | ator   |<---------------|-----------------|---------+
+                                  +--------+           +----------+           |    +----------+
+ EN ---> bias (READY, IB) ---> every block             | watchdog |<- HAND    +--->| one_shot |---> PULSE
+ CLK --> logic/calibration.sv  <- SLOPE, READY         +----------+                +----------+
+          -> TRIM[5:0], CAL_SEL, CAL_DONE
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+The project needs the sign-off tool `signoff`, which judges every row of the specification. Only
+`SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means that every failure is listed in
+`signoff/pending`. It also needs ngspice 45 with Verilator (for d_cosim), Python 3 with NumPy and pytest,
+and the IHP SG13G2 PDK under `$PDK_ROOT`.
+
+Run the typical full-scale simulation (it builds the logic first):
+
+    make sim
+
+Run the tests:
+
+    make test
+
+`bash .ci/run` installs what is missing, builds the logic from source, runs `signoff run` on each
+configuration in `signoff/`, prints `signoff/pending` and runs the tests.
+
+## Departures from the specification
+
+The input resistance is 250 kOhm of rppd and rhigh in series (about 232 and 18 kOhm), not rhigh alone. A
+250 kOhm rhigh resistor drifts by -2300 ppm/K, about 11% of full scale from -20 to 85 C, and its 25%
+process spread with the capacitors' 10% needs a trim range that six bits of about 0.9% cannot give. The
+two coefficients cancel in the series pair, and the process spread then needs C from 0.82 to 1.25 of
+5 pF, which the array covers.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One block a file, hand-written SPICE on sg13_lv devices and the kit's passives, `fount_tally.spice` the top |
+| `logic/` | `calibration.sv` and its d_cosim wrapper, built with Verilator through ngspice's `vlnggen` |
+| `benches/` | ngspice decks and the command benches (`trimmed.py`, `low_input.py`) |
+| `measure/` | Pulse-rate, first-valid-pulse and INL measurement, with tests in `tests/` |
+| `signoff/` | The configuration, the locked limits and the pending list |
+| `doc/` | Design review and design failures |
