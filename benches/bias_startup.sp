@@ -22,7 +22,7 @@ XL6 ib6 ib6 vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * READY into one logic input
 CREADY ready 0 5f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=3e-16
 .control
 save v(vdd) v(ready) i(vsup) i(vmeas)
 let ramp = ramp_s

@@ -35,7 +35,7 @@ CSLOPEN slope_n 0 30f
 CHAND hand 0 20f
 CHANDN hand_n 0 20f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=3e-16
 .control
 save v(vdd) v(out) v(vp) v(slope) v(hand) i(vwin) i(vhand)
 tran 2n 138.05u 0 4n

@@ -177,7 +177,7 @@ VCS css 0 pwl(0 0 10u {cal_v})
 RCS css cs 1k
 XDUT vdd 0 sp sn vref en pulse slope ready cs t5 t4 t3 t2 t1 t0 fount_tally
 CPL pulse 0 100f
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=3e-16
 .tran 100n {stop_us}u
 .control
 save v(pulse) v(slope) v(xdut.out) v(xdut.vp) v(xdut.t500) v(xdut.xin.p1s) i(VDD)
@@ -199,7 +199,7 @@ echo "pulse_width_us = $&width"
 DELAY_MEASURES = """
 let excess = v(xdut.out) - v(xdut.vp) - v(xdut.t500)
 meas tran tcross when excess=0 rise=4
-meas tran tgate when v(xdut.xin.p1s)={half} rise=1 from=tcross
+meas tran tgate when v(xdut.xin.p1s)={half} rise=1 from=$&tcross
 let delay = (tgate - tcross)*1e9
 echo "delay_ns = $&delay"
 """
@@ -214,11 +214,11 @@ def trim_sources(code, vdd):
     return "\n".join(lines)
 
 
-def converter_deck(env, code, input_mv, cal, first=6, pulses=10, stop_us=None, delay=False):
+def converter_deck(env, code, input_mv, cal, first=4, pulses=8, stop_us=None, delay=False):
     vdd = env["vdd"]
     half_period_us = 10.0 * FULL_SCALE_MV / input_mv
     if stop_us is None:
-        stop_us = 40.0 + half_period_us * (first + pulses + 1) * 1.25
+        stop_us = 30.0 + half_period_us * (first + pulses) * 1.15
     measures = RATE_MEASURES.format(first=first, last=first + pulses, count=pulses)
     if delay:
         measures += DELAY_MEASURES.format(half=vdd / 2)
@@ -256,14 +256,14 @@ ROUT out_s out 1k
 .subckt load_mirror VDD VSS IB
 XM IB IB VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends load_mirror
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=3e-16
 .tran 100n 50u
 .control
 save v(out) v(t500) v(xin.p1s)
 run
 let excess = v(out) - v(t500)
 meas tran tcross when excess=0 rise=1
-meas tran tgate when v(xin.p1s)={half} rise=1 from=tcross
+meas tran tgate when v(xin.p1s)={half} rise=1 from=$&tcross
 let delay = (tgate - tcross)*1e9
 echo "block_delay_ns = $&delay"
 .endc

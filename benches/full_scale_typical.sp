@@ -12,13 +12,13 @@ REN vdd en 1k
 VCT ctrl 0 0.05
 XSH sp sn 0 ctrl shunt_model
 
-* typical code 26 (011010) from logic-level drivers
+* typical code 21 (010101) from logic-level drivers, the code that the trimmed bench finds at tt
 VT5 t5s 0 0
 VT4 t4s 0 pwl(0 0 10u {vdd})
-VT3 t3s 0 pwl(0 0 10u {vdd})
-VT2 t2s 0 0
-VT1 t1s 0 pwl(0 0 10u {vdd})
-VT0 t0s 0 0
+VT3 t3s 0 0
+VT2 t2s 0 pwl(0 0 10u {vdd})
+VT1 t1s 0 0
+VT0 t0s 0 pwl(0 0 10u {vdd})
 VCS css 0 0
 RT5 t5s t5 1k
 RT4 t4s t4 1k
@@ -33,17 +33,17 @@ XDUT vdd 0 sp sn vref en pulse slope ready cs t5 t4 t3 t2 t1 t0 fount_tally
 * fuel-gauge input load
 CPL pulse 0 100f
 
-.options method=gear reltol=1e-4
-.tran 100n 200u
+.options method=gear reltol=1e-4 chgtol=3e-16
+.tran 100n 135u
 .control
 save v(pulse) i(VDD)
 run
-meas tran t1 when v(pulse)=0.6 rise=6
-meas tran t2 when v(pulse)=0.6 rise=16
-meas tran w1 trig v(pulse) val=0.6 rise=6 targ v(pulse) val=0.6 fall=6
-let rate = 10/(t2-t1)/1000
+meas tran t1 when v(pulse)=0.6 rise=4
+meas tran t2 when v(pulse)=0.6 rise=12
+meas tran w1 trig v(pulse) val=0.6 rise=4 targ v(pulse) val=0.6 fall=4
+let rate = 8/(t2-t1)/1000
 echo "pulse_khz = $&rate"
-meas tran iavg avg i(VDD) from=t1 to=t2
+meas tran iavg avg i(VDD) from=$&t1 to=$&t2
 let isup = -iavg*1e6
 echo "supply_ua = $&isup"
 let width = w1*1e6

@@ -12,7 +12,7 @@ RSLOPE slope_src slope 1k
 XOS vdd_os 0 ib_os slope pulse one_shot
 CPULSE pulse 0 100f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=3e-16
 .control
 save v(vdd) v(slope) v(pulse) i(vos)
 tran 5n 68u 0 20n

@@ -25,7 +25,7 @@ RCS 0 cs 1k
 XDUT vdd 0 sp sn vref en pulse slope ready cs t5 t4 t3 t2 t1 t0 fount_tally
 CPL pulse 0 100f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=3e-16
 .tran 100n 7.2m
 .control
 save v(pulse) v(xdut.swap)

@@ -42,7 +42,7 @@ RT2 t2_s t2 1k
 RT1 t1_s t1 1k
 RT0 t0_s t0 1k
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=3e-16
 .tran 100n 280u
 .control
 save v(pulse) v(ready) v(cs) v(vdd)

@@ -20,7 +20,7 @@ def main():
     converter.progress("running the whole circuit at 50 mV, 25 mV and on the tap")
     runs = converter.run_parallel(env, {
         "full_scale": converter.converter_deck(env, code, 50.0, cal=False, delay=True),
-        "mid_scale": converter.converter_deck(env, code, 25.0, cal=False),
+        "mid_scale": converter.converter_deck(env, code, 25.0, cal=False, first=3, pulses=4),
         "calibration": converter.converter_deck(env, code, 50.0, cal=True),
     })
     full = converter.need(runs["full_scale"], "pulse_khz", "full_scale")

@@ -4,7 +4,13 @@ watchdog period and repeated SWAP toggles
 VDD vdd 0 {vdd}
 VWD vdd_wd 0 {vdd}
 
+* bias, the other outputs loaded as the blocks load them
 XBIAS vdd 0 vdd ready ib_otaa ib_otab ib_win ib_hand ib_wd ib_os bias
+XL1 ib_otaa ib_otaa vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XL2 ib_otab ib_otab vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XL3 ib_win ib_win vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XL4 ib_hand ib_hand vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XL5 ib_os ib_os vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * HAND edges 0.8 ms apart, below the shortest period, then HAND stands still from 1.65 ms
 VHAND hand_src 0 PWL(0 0 50u 0 50.005u {vdd} 850u {vdd} 850.005u 0 1650u 0 1650.005u {vdd})
@@ -12,11 +18,14 @@ RHAND hand_src hand 1k
 XWD vdd_wd 0 ib_wd hand swap watchdog
 CSWAP swap 0 5f
 
-.options method=gear reltol=1e-4
+* Start both timers empty with A running, since the two timers have no steady state for the operating point.
+.ic v(xwd.rampa)=0 v(xwd.rampb)=0 v(xwd.q)=0 v(xwd.qb)={vdd}
+
+.options method=gear reltol=1e-4 chgtol=3e-16
 .control
 save v(vdd) v(hand) v(swap) i(vwd)
-tran 50n 8.15m 0 100n
-let half = 0.5 * mean(v(vdd))
+tran 100n 8.15m 0 500n
+let half = 0.5 * v(vdd)[length(time) - 1]
 let last_edge = 1.65e-3
 
 * SWAP edges, counted as crossings of half supply

@@ -20,21 +20,12 @@ XMX2 HAND SWAP SELX VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u
 XMX3 HAND_N SWAP SELX VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; pass HAND_N while SWAP high
 XMX4 HAND_N SWAP_N SELX VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; pass HAND_N while SWAP high
 
-* dwell latch: after each change of owner the latch stays shut for about 1 us, so the
-* glitch on OUT as the new OTA connects cannot hand the integration straight back
-XML1 SELX OPEN LD VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; input gate, minimum
-XML2 SELX OPEN_N LD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; input gate, minimum
-XML3 SEL OPEN_N LD VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keeper gate, minimum
-XML4 SEL OPEN LD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; keeper gate, minimum
-XIS2 LD SEL_N VDD VSS phase_generator_inv
-XIS3 SEL_N SEL VDD VSS phase_generator_inv
-XDW1 SEL DW VDD VSS phase_generator_dwell
-XDW2 DW DW_N VDD VSS phase_generator_inv
-XMO1 SEL DW_N OPEN_N VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; SEL xor DW, pass SEL while DW low
-XMO2 SEL DW OPEN_N VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; SEL xor DW, pass SEL while DW low
-XMO3 SEL_N DW OPEN_N VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; SEL xor DW, pass SEL_N while DW high
-XMO4 SEL_N DW_N OPEN_N VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; SEL xor DW, pass SEL_N while DW high
-XIO1 OPEN_N OPEN VDD VSS phase_generator_inv
+* swap delay: the owner changes about 1 us after the centre crossing, once OUT has moved
+* past the handover threshold by more than the glitch that the new OTA makes as it connects
+XIS2 SELX SELX_N VDD VSS phase_generator_inv
+XDW1 SELX_N DEL VDD VSS phase_generator_dwell
+XIS3 DEL SEL VDD VSS phase_generator_inv
+XIS4 SEL SEL_N VDD VSS phase_generator_inv
 
 * integrate phases, non-overlapping, one delay behind the storage phases
 XDS1 SEL DSEL VDD VSS phase_generator_delay
@@ -95,7 +86,7 @@ XMP2 Y X VDD VDD sg13_lv_pmos w=0.6u l=3u as=0.204p ad=0.204p ps=1.88u pd=1.88u 
 XW X VSS cparasitic c=1f
 .ends phase_generator_delay
 
-* dwell delay of about 1 us, long-channel inverters into MIM loads
+* swap delay of about 1 us, long-channel inverters into MIM loads
 .subckt phase_generator_dwell A Y VDD VSS
 XMN1 X1 A VSS VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L=20u, a few hundred nA into the load
 XMP1 X1 A VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; L=20u, a few hundred nA into the load
