@@ -251,7 +251,7 @@ XLO vdd 0 ibos load_mirror
 VDD vdd 0 {vdd}
 VREF vref 0 0.6
 VS s 0 0
-VOUT out_s 0 pwl(0 0.3 20u 0.3 30u 0.7 40u 0.7 50u 0.3)
+VOUT out_s 0 pwl(0 0.05 20u 0.05 36.25u 0.7 50u 0.7)
 ROUT out_s out 1k
 .subckt load_mirror VDD VSS IB
 XM IB IB VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -274,3 +274,28 @@ def block_delay(env):
     """Tap crossing to the reversal switch gate, on the blocks, at 40 mV/us."""
     figures = run_deck(env, "block_delay", BLOCK_DELAY_DECK.format(vdd=env["vdd"], half=env["vdd"] / 2))
     return need(figures, "block_delay_ns", "block_delay") * 1e-9
+
+
+def search_code(env):
+    """Pick the code in two steps: first order from the blocks, then corrected by one full-scale run.
+
+    The whole circuit adds delay at each reversal and handover that the block benches do not
+    see, so the first-order code is run once at 50 mV and the delay that the run implies
+    replaces the blocks' delay in the second choice.
+    """
+    progress("measuring R, C and the window at %s" % env["corner"])
+    blocks = block_figures(env)
+    delay_s = block_delay(env)
+    first = best_code(blocks, delay_s)
+    progress("first-order code %d with a block delay of %.1f ns" % (first, delay_s * 1e9))
+
+    # run the first code once at full scale
+    trial = run_parallel(env, {"trial": converter_deck(env, first, FULL_SCALE_MV, cal=False)})["trial"]
+    rate_khz = need(trial, "pulse_khz", "trial")
+    capacitance = blocks["c0_farad"] + first * blocks["unit_farad"]
+    ramp_s = blocks["r_ohm"] * capacitance * blocks["window_v"] / (FULL_SCALE_MV * 1e-3)
+    effective_s = (1e-3 / rate_khz - ramp_s) / 2.0
+    code = best_code(blocks, effective_s)
+    progress("trial at code %d gave %.3f kHz, so %.1f ns at each reversal and code %d" % (
+        first, rate_khz, effective_s * 1e9, code))
+    return {"code": code, "first_code": first, "block_delay_s": delay_s, "trial_khz": rate_khz}

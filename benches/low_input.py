@@ -7,13 +7,10 @@ def main():
     env = converter.environment()
 
     # search the code as the trimmed bench does
-    converter.progress("measuring R, C and the window at %s" % env["corner"])
-    blocks = converter.block_figures(env)
-    delay_s = converter.block_delay(env)
-    code = converter.best_code(blocks, delay_s)
-    converter.progress("first-order code %d" % code)
+    code = converter.search_code(env)["code"]
 
-    # run two full periods after the first pulse
+    # run two full periods after the second pulse
+    converter.progress("running the whole circuit at 2.5 mV at code %d" % code)
     runs = converter.run_parallel(env, {
         "low_input": converter.converter_deck(env, code, 2.5, cal=False, first=2, pulses=4),
     })

@@ -12,21 +12,21 @@ REN vdd en 1k
 VCT ctrl 0 pwl(0 0 3m 0 3.01m -5m 6m -5m 6.01m 2.5m)
 XSH sp sn 0 ctrl shunt_model
 
-* code 32 from logic-level drivers
-VT5 t5s 0 pwl(0 0 10u {vdd})
-RT5 t5s t5 1k
-RT4 0 t4 1k
+* code 53 (110101), near the fast corner's trim, from logic-level drivers
+VTH th 0 pwl(0 0 10u {vdd})
+RT5 th t5 1k
+RT4 th t4 1k
 RT3 0 t3 1k
-RT2 0 t2 1k
+RT2 th t2 1k
 RT1 0 t1 1k
-RT0 0 t0 1k
+RT0 th t0 1k
 RCS 0 cs 1k
 
 XDUT vdd 0 sp sn vref en pulse slope ready cs t5 t4 t3 t2 t1 t0 fount_tally
 CPL pulse 0 100f
 
 .options method=gear reltol=1e-4 chgtol=3e-16
-.tran 100n 7.2m
+.tran 1u 7.2m
 .control
 save v(pulse) v(xdut.swap)
 run

@@ -13,40 +13,40 @@ REN vdd en 1k
 VCT ctrl 0 0.05
 XSH sp sn 0 ctrl shunt_model
 
-* fixed code 26 (011010); logic levels follow the supply
+* fixed code 21 (010101); logic levels follow the supply
 BT4 t4s 0 v=v(vdd)
-BT3 t3s 0 v=v(vdd)
-BT1 t1s 0 v=v(vdd)
+BT2 t2s 0 v=v(vdd)
+BT0 t0s 0 v=v(vdd)
 RT5 0 t5 1k
 RT4 t4s t4 1k
-RT3 t3s t3 1k
-RT2 0 t2 1k
-RT1 t1s t1 1k
-RT0 0 t0 1k
+RT3 0 t3 1k
+RT2 t2s t2 1k
+RT1 0 t1 1k
+RT0 t0s t0 1k
 RCS 0 cs 1k
 
 XDUT vdd 0 sp sn vref en pulse slope ready cs t5 t4 t3 t2 t1 t0 fount_tally
 CPL pulse 0 100f
 
 .options method=gear reltol=1e-4 chgtol=3e-16
-.tran 100n 170u
+.tran 100n 135u
 .control
 save v(pulse)
 
 * run at 1.08 V
 run
-meas tran ta when v(pulse)=0.6 rise=6
-meas tran tb when v(pulse)=0.6 rise=16
-let period_low = (tb-ta)/10
+meas tran ta when v(pulse)=0.6 rise=4
+meas tran tb when v(pulse)=0.6 rise=12
+let period_low = (tb-ta)/8
 set low = "$&period_low"
 
 * run at 1.32 V
 alterparam vsup=1.32
 reset
 run
-meas tran tc when v(pulse)=0.6 rise=6
-meas tran td when v(pulse)=0.6 rise=16
-let period_high = (td-tc)/10
+meas tran tc when v(pulse)=0.6 rise=4
+meas tran td when v(pulse)=0.6 rise=12
+let period_high = (td-tc)/8
 
 let change = abs(100*($low/period_high - 1))
 let rate_low = 1e-3/$low

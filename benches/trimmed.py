@@ -9,15 +9,12 @@ WINDOW_RATIO = 2552.0 / 2500.0
 def main():
     env = converter.environment()
 
-    # measure the blocks and search the code
-    converter.progress("measuring R, C and the window at %s" % env["corner"])
-    blocks = converter.block_figures(env)
-    delay_s = converter.block_delay(env)
-    code = converter.best_code(blocks, delay_s)
-    converter.progress("first-order code %d with a block delay of %.1f ns" % (code, delay_s * 1e9))
+    # search the code on the blocks and one full-scale run
+    search = converter.search_code(env)
+    code = search["code"]
 
     # run the whole circuit at that code
-    converter.progress("running the whole circuit at 50 mV, 25 mV and on the tap")
+    converter.progress("running the whole circuit at 50 mV, 25 mV and on the tap at code %d" % code)
     runs = converter.run_parallel(env, {
         "full_scale": converter.converter_deck(env, code, 50.0, cal=False, delay=True),
         "mid_scale": converter.converter_deck(env, code, 25.0, cal=False, first=3, pulses=4),
@@ -31,10 +28,11 @@ def main():
     effective_ns = (1.0 / full - 0.5 / mid) * 1e6
 
     converter.report("code", code)
+    converter.report("first_order_code", search["first_code"])
     converter.report("fs_khz", full)
     converter.report("mid_khz", mid)
     converter.report("delay_ns", converter.need(runs["full_scale"], "delay_ns", "full_scale"))
-    converter.report("block_delay_ns", delay_s * 1e9)
+    converter.report("block_delay_ns", search["block_delay_s"] * 1e9)
     converter.report("effective_delay_ns", effective_ns)
     converter.report("cal_error_pct", 100.0 * (tap * WINDOW_RATIO / full - 1.0))
     converter.report("pulse_width_us", converter.need(runs["full_scale"], "pulse_width_us", "full_scale"))
