@@ -21,5 +21,23 @@ Handover chatter
    to five times at each upward centre crossing, and the run stopped with 'timestep too small' during one
    such burst. The OTA that takes over was parked at the 300 mV tap, while OUT sits at VP + 300 mV at that
    moment, so connecting it pulled OUT down by about 30 mV for some 0.3 us, back across the handover
-   threshold. The phase generator now holds the new owner for about 1 us (0.8 to 1.1 us over the corners)
-   after each change, through a latch that a slow delay reopens.
+   threshold. A latch in the phase generator that held the new owner for about 1 us stopped the swaps
+   from chattering, but not the comparator, and the runs still stopped at the handovers. The phase
+   generator now delays every change of owner by about 1 us (0.8 to 1.1 us over the corners), by which
+   time OUT has moved past the threshold by more than the glitch, so the comparator decides once.
+
+Timestep too small at the handover
+   With the blocks connected, ngspice stopped with 'timestep too small' within the first 10 to 60 us at
+   the moment the handover comparator switched, whichever comparator design, watchdog or one-shot was
+   in place. Smaller maximum steps only moved the failure later. Tolerances, gmin, the Sparse solver,
+   trapezoidal integration and ideal resistors or capacitors in place of the kit's did not help. A charge
+   tolerance of 3e-16 C (``chgtol``) carried the typical corner through every run, at about 3 s of CPU
+   for each microsecond of simulated time. The slow corner still stops at about 28 us in the trimmed
+   bench's trial run, and is listed as pending.
+
+First-order code off by four steps
+   At the typical corner the first-order code from R, C, the window and the blocks' reversal delay
+   (51.5 ns) was 25, and the whole circuit gave 96.6 kHz there. The whole circuit adds about 220 ns at
+   each reversal that the blocks do not show (charge from the handover and the output switches onto the
+   integrating capacitor, and the settling of S). The code search now runs the first-order code once at
+   50 mV and takes the delay that run implies, which gave code 21 and 100.18 kHz.
