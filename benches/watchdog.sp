@@ -12,22 +12,21 @@ XL3 ib_win ib_win vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2
 XL4 ib_hand ib_hand vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XL5 ib_os ib_os vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* HAND edges 0.8 ms apart, below the shortest period, then HAND stands still from 0.85 ms
-VHAND hand_src 0 PWL(0 0 50u 0 50.005u {vdd} 850u {vdd} 850.005u 0)
+* HAND edges 0.8 ms apart, below the shortest period, then HAND stands still from 1.65 ms
+VHAND hand_src 0 PWL(0 0 50u 0 50.005u {vdd} 850u {vdd} 850.005u 0 1650u 0 1650.005u {vdd})
 RHAND hand_src hand 1k
 XWD vdd_wd 0 ib_wd hand swap watchdog
 CSWAP swap 0 5f
 
 * Start both timers empty with A running, since the two timers have no steady state for the operating point.
 .ic v(xwd.rampa)=0 v(xwd.rampb)=0 v(xwd.q)=0 v(xwd.qb)={vdd}
-+ v(xwd.a1)={vdd} v(xwd.b1)={vdd} v(xwd.c1)={vdd} v(xwd.d1)=0 v(xwd.q1)=0 v(xwd.qb1)={vdd} v(xwd.ha1)=0 v(xwd.hd1)={vdd} v(xwd.a2)={vdd} v(xwd.b2)={vdd} v(xwd.c2)={vdd} v(xwd.d2)=0 v(xwd.q2)=0 v(xwd.qb2)={vdd} v(xwd.ha2)=0 v(xwd.hd2)={vdd} v(xwd.a3)={vdd} v(xwd.b3)={vdd} v(xwd.c3)={vdd} v(xwd.d3)=0 v(xwd.q3)=0 v(xwd.qb3)={vdd} v(xwd.ha3)=0 v(xwd.hd3)={vdd} v(xwd.a4)={vdd} v(xwd.b4)={vdd} v(xwd.c4)={vdd} v(xwd.d4)=0 v(xwd.q4)=0 v(xwd.qb4)={vdd} v(xwd.ha4)=0 v(xwd.hd4)={vdd}
 
-.options method=gear maxord=1 reltol=1e-4 chgtol=3e-16
+.options method=gear reltol=1e-4 chgtol=3e-16
 .control
 save v(vdd) v(hand) v(swap) i(vwd)
-tran 100n 5.35m 0 200n
+tran 100n 8.15m 0 500n
 let half = 0.5 * v(vdd)[length(time) - 1]
-let last_edge = 0.85e-3
+let last_edge = 1.65e-3
 
 * SWAP edges, counted as crossings of half supply
 let n = length(time)
@@ -42,12 +41,12 @@ meas tran first_toggle when v(swap)=$&half cross=1 td=$&last_edge
 let period = (first_toggle - last_edge) * 1e3
 echo "period_ms = $&period"
 
-* toggles over the 4.5 ms after the last HAND edge
+* toggles over the 6.5 ms after the last HAND edge
 let count = floor(mean(flips * (later gt last_edge)) * (n - 1) + 0.5)
 echo "toggle_count = $&count"
 
 * watchdog supply current while HAND stands still
-meas tran i_wd avg i(vwd) from=1m to=5.35m
+meas tran i_wd avg i(vwd) from=2m to=8m
 let supply_ua = -i_wd * 1e6
 echo "supply_ua = $&supply_ua"
 .endc

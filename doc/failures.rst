@@ -41,3 +41,9 @@ First-order code off by four steps
    each reversal that the blocks do not show (charge from the handover and the output switches onto the
    integrating capacitor, and the settling of S). The code search now runs the first-order code once at
    50 mV and takes the delay that run implies, which gave code 21 and 100.18 kHz.
+
+Watchdog with two timers
+   A later watchdog with two timers taking turns and a filtered bias line stopped the typical
+   whole-circuit run (full_scale_typical, and the trimmed bench's 50 mV run) with 'timestep too small' at
+   50 us, where the single-timer watchdog had let both finish. The single-timer watchdog is kept, with
+   its 1.06 ms period at the typical corner below the 1.2 ms bound, and the row stays pending.
