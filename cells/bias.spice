@@ -8,7 +8,7 @@ XMN1C VCN VCN VBN VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XMN1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit device, weak inversion at 100 nA
 XMN2C VBP VCN DN2 VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide cascode leaves room for the resistor drop under DN2
 XMN2 DN2 VBN RS VSS sg13_lv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; eight units for ln(8) across the resistor
-XR1 RS VSS VSS rppd w=0.5u l=1950u
+XR1 RS VSS VSS rppd w=0.5u l=1950u ; about 1 MOhm of rppd, sets 100 nA with ln(8) across it
 
 * enable
 XMEN1 ENN EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; enable inverter
@@ -25,7 +25,7 @@ XMST3C X VCN XS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ;
 XMST3 XS VBN VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; twice the unit current beats the pull-up once the core runs
 XMST4 VBP X STN VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; pulls the mirror on from the zero-current state
 XMST5 STN EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; no start-up current while disabled
-XCST X VDD cap_cmim w=5.8u l=5.8u
+XCST X VDD cap_cmim w=5.8u l=5.8u ; holds X high through the supply ramp until the core runs
 
 * supply sense
 XMSN0 ZP X VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; no sense current until the core runs, or while disabled
@@ -39,10 +39,10 @@ XMSN5 Z X VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * READY buffer
 XMB1 ZN Z VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long PMOS, low leakage while Z sits below VDD
 XMB2 ZN Z VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; short NMOS, low threshold for Z and little leakage at low supply
-XMB3 RP X VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMB4 READY ZN RP VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMB3 RP X VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; READY pull-up, gated off while the core has not started
+XMB4 READY ZN RP VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; READY pull-up, on once Z has tripped
 XMB5 READY X VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; X follows the supply at power-up and holds READY low
-XMB6 READY ZN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB6 READY ZN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; READY pull-down while Z has not tripped
 
 * outputs
 XMO1C IB_OTAA VCN DO1 VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; cascode, same as the diode so DO1 sits at VBN

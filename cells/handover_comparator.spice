@@ -13,24 +13,24 @@ XMF3 GNS IB VDD VDD sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.0
 XMF4 VSS VSS GNS GNS sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; follower
 
 * input pairs, each in its own well
-XMA1 N2 OUT TA TA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMA2 N1 VC TA TA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMB1 N1 VPS TB TB sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMB2 N2 GNS TB TB sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA1 N2 OUT TA TA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; input pair on OUT, weak inversion at the tail current
+XMA2 N1 VC TA TA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; input pair on the tap, matched to XMA1
+XMB1 N1 VPS TB TB sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; input pair on VP, matched to the OUT pair
+XMB2 N2 GNS TB TB sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; input pair on VSS, matched to XMB1
 
 * first load, diodes with cross-coupled gain boost
-XML1 N1 N1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XML2 N2 N2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XML3 N1 N2 VSS VSS sg13_lv_nmos w=0.24u l=0.5u as=0.0816p ad=0.0816p ps=1.16u pd=1.16u
-XML4 N2 N1 VSS VSS sg13_lv_nmos w=0.24u l=0.5u as=0.0816p ad=0.0816p ps=1.16u pd=1.16u
+XML1 N1 N1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; diode load of the first stage
+XML2 N2 N2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; diode load, matched to XML1
+XML3 N1 N2 VSS VSS sg13_lv_nmos w=0.24u l=0.5u as=0.0816p ad=0.0816p ps=1.16u pd=1.16u ; cross-coupled below the diode width, boosts gain without latching
+XML4 N2 N1 VSS VSS sg13_lv_nmos w=0.24u l=0.5u as=0.0816p ad=0.0816p ps=1.16u pd=1.16u ; cross-coupled, matched to XML3
 
 * second stage
-XMS1 P1 N1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMS2 P2 N2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP1 P1 P1 VDD VDD sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMP2 P2 P2 VDD VDD sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMP3 P1 P2 VDD VDD sg13_lv_pmos w=0.42u l=0.3u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
-XMP4 P2 P1 VDD VDD sg13_lv_pmos w=0.42u l=0.3u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMS1 P1 N1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; second stage, copies the first-stage current
+XMS2 P2 N2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; second stage, matched to XMS1
+XMP1 P1 P1 VDD VDD sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; diode load of the second stage
+XMP2 P2 P2 VDD VDD sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; diode load, matched to XMP1
+XMP3 P1 P2 VDD VDD sg13_lv_pmos w=0.42u l=0.3u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u ; cross-coupled at 0.7 of the diode, gain without latching
+XMP4 P2 P1 VDD VDD sg13_lv_pmos w=0.42u l=0.3u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u ; cross-coupled, matched to XMP3
 
 * hysteresis, steered to the winning side
 XMNR1 NB IB VDD VDD sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; reference for the NMOS sink
@@ -40,19 +40,19 @@ XMH1 NH HAND P1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 XMH2 NH HAND_N P2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; onto P2 while HAND is low
 
 * third stage to a single output
-XMQ1 Q P1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMQ2 D4 P2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMQ3 D4 D4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMQ4 Q D4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMQ1 Q P1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; third stage, copies P1 to the output
+XMQ2 D4 P2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; third stage, copies P2 into the mirror
+XMQ3 D4 D4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; mirror diode, small current
+XMQ4 Q D4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; mirror output, matched to XMQ3
 XMLK Q VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; leakage pull-down defines Q while the bias is off
 
 * output drivers
-XMI1 S1 Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMI2 S1 Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMI3 HAND S1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI4 HAND S1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI5 HAND_N HAND VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI6 HAND_N HAND VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI1 S1 Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; first inverter, light load on Q
+XMI2 S1 Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; first inverter, light load on Q
+XMI3 HAND S1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; output driver, twice n for equal edges
+XMI4 HAND S1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; output driver
+XMI5 HAND_N HAND VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; complement driver, twice n for equal edges
+XMI6 HAND_N HAND VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; complement driver
 
 * wire loads
 XW1 N1 VSS cparasitic c=1f

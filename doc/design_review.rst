@@ -20,7 +20,7 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
        weak-inversion pair, so a 1% tail mismatch moves the trip by about 90 mV or stops the reversal.
      - fatal
      - Each comparator pairs OUT with its tap and VP with VSS, with matched tails.
-     - ``comparators`` at every corner (trip errors, decisions with OUT at each rail). Trip errors stay
+     - ``comparators`` at every corner (trip errors, decisions with OUT at each rail). In the sign-off run on the schematic, trip errors stay
        within 1.2 mV and no rail decision is wrong at any corner.
    * - R2
      - The calibration tap's 200 nA lowers VL by about 8 mV, so the calibration window is 2.1% wider than the
@@ -77,7 +77,7 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
      - serious
      - READY's trip is budgeted below 1.03 V, and the start-up bench fails unless CAL_SEL rises after the
        256 us wait, which needs READY and a released reset.
-     - ``bias_startup`` (``ready_vdd_v``), ``startup`` (``cal_sel_us``), every corner. CAL_SEL rises at
+     - ``bias_startup`` (``ready_vdd_v``), ``startup`` (``cal_sel_us``), every corner. In the sign-off run on the schematic, CAL_SEL rises at
        265.5 to 267.5 us at every corner, but READY trips at 1.063 V on the 10 us ramp at the slow
        corner, above the budget, and stays in ``signoff/pending``.
    * - S3
@@ -86,4 +86,5 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
      - serious
      - PULSE is 1.5 to 4 us wide at every corner.
      - ``one_shot`` (width, missed pulses), ``trimmed`` (``pulse_width_us``), ``full_scale_typical``.
-       The one-shot gives 1.67 to 3.42 us over the corners with no missed pulse.
+       In the sign-off run on the schematic the one-shot gives 1.67 to 3.42 us over the corners with no
+       missed pulse.

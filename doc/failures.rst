@@ -47,3 +47,38 @@ Watchdog with two timers
    whole-circuit run (full_scale_typical, and the trimmed bench's 50 mV run) with 'timestep too small' at
    50 us, where the single-timer watchdog had let both finish. The single-timer watchdog is kept, with
    its 1.06 ms period at the typical corner below the 1.2 ms bound, and the row stays pending.
+
+OTA gain of 54 dB
+   A simple-mirror first stage gave only 54 dB, because the kit's lv NMOS has a gm/gds of about 30 to 45
+   at these currents. The first stage became a folded cascode with a cascoded PMOS load and long NMOS
+   sinks, which gives 80 dB or more at 0.3 and 0.6 V at every corner (``integrator_loop``).
+
+OTA compensation
+   Plain Miller compensation could not reach a megahertz crossover with 60 degrees into about 1.6 pF on
+   1 uA in the second stage, so the capacitor was moved to the folding node (cascode compensation). A
+   50 kOhm rhigh lead resistor left a shelf near 0 dB at the slow corner and was replaced by 18 kOhm of
+   rppd. Longer NMOS cascodes (4 um) slowed the folding node and cut the fast corner's margin to 35
+   degrees, and were returned to 2 um. The compensation pole pair peaked until each cascode carried
+   0.65 uA with a 0.28 pF capacitor.
+
+OTA gain at 85 C
+   The gain fell below 80 dB at the fast corner because the input pair's drains ran out of headroom when
+   hot. The main pair's bulk went to VDD, the cascode bias was raised and the output device narrowed.
+
+Floating storage nodes in AC benches
+   The integrating OTA's storage nodes float in hold, so the operating point of ``integrator_loop`` did
+   not converge. That bench puts a 10 GOhm shunt on every node (``rshunt``), which changes no figure.
+
+d_cosim library name
+   ngspice's ``vlnggen`` names its library after the first ``.v`` argument and found none among ``.sv``
+   files, so it wrote a library called ``.so``. It also exits 0 when Verilator fails. The Makefile links
+   the wrapper in under a ``.v`` name, deletes the old library first and checks the new one exists.
+
+Reversal-delay bench started in the wrong state
+   The first ``block_delay`` run of the trimmed bench started OUT at 0.3 V, inside the window, where the
+   window comparator could already sit in the falling state, so the switch gate never rose after the tap
+   crossing and the measure failed. OUT now starts below VL, so SLOPE is high before the ramp crosses VH.
+
+Measures that named a vector
+   ``meas ... from=t1`` with a vector name failed as bad syntax in ngspice's control language, and the
+   supply current was not printed. The measures now use ``from=$&t1``.
