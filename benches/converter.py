@@ -39,7 +39,10 @@ def environment():
 
 def write_spiceinit(folder):
     """Write the kit's OSDI models and one solver thread beside the decks."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is unset, so the kit's OSDI models cannot be found")
+    kit = Path(root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
         path = kit / name
@@ -169,6 +172,7 @@ CONVERTER_DECK = """
 VDD vdd 0 pwl(0 0 10u {vdd})
 VREF vref_s 0 0.6
 RREF vref_s vref 1k
+CREF vref 0 10p
 REN vdd en 1k
 VCT ctrl 0 {input_v}
 XSH sp sn 0 ctrl shunt_model

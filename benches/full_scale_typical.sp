@@ -6,6 +6,7 @@ full-scale conversion at the typical trim code
 VDD vdd 0 pwl(0 0 10u {vdd})
 VREF vref_s 0 0.6
 RREF vref_s vref 1k
+CREF vref 0 10p
 REN vdd en 1k
 
 * shunt at 50 mV

@@ -6,6 +6,7 @@ recovery from zero and reversed input
 VDD vdd 0 pwl(0 0 10u {vdd})
 VREF vref_s 0 0.6
 RREF vref_s vref 1k
+CREF vref 0 10p
 REN vdd en 1k
 
 * shunt: zero, then charging current (reversed), then 2.5 mV from 6 ms

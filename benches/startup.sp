@@ -7,6 +7,7 @@ VDD vdd 0 pwl(0 0 10u {vdd})
 REN vdd en 1k
 VREF vref_s 0 0.6
 RREF vref_s vref 1k
+CREF vref 0 10p
 VCLK clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
 RCLK clk_s clk 1k
 CCLK clk 0 5f
