@@ -99,7 +99,7 @@ def run_parallel(env, decks):
 
 RESISTANCE_DECK = """
 .include {root}/benches/shunt_model.spice
-XIS vdd 0 sp sn t50 0 vdd 0 0 vdd s vp input_switch
+XIS vdd 0 sp sn t50 0 vdd 0 0 vdd s vp vk input_switch
 XDIV vref 0 t50 t100 t300 t500 reference_divider
 VDD vdd 0 {vdd}
 VREF vref 0 0.6
@@ -110,8 +110,10 @@ VS s 0 0
 op
 let r = 0.05/i(VS)
 let dv = v(t500) - v(t100)
+let k = v(vk)/(0.05 - v(vp))
 echo "r_ohm = $&r"
 echo "window_v = $&dv"
+echo "k_ratio = $&k"
 .endc
 """
 
@@ -147,16 +149,25 @@ def block_figures(env):
     return {
         "r_ohm": need(results["resistance"], "r_ohm", "resistance"),
         "window_v": need(results["resistance"], "window_v", "resistance"),
+        "k_ratio": need(results["resistance"], "k_ratio", "resistance"),
         "c0_farad": c0,
         "unit_farad": (c63 - c0) / 63.0,
     }
 
 
+def capacitance(blocks, code):
+    return blocks["c0_farad"] + code * blocks["unit_farad"]
+
+
+def compensation_s(blocks, code):
+    """k*R*C, by which the tap VK shortens the delay at each reversal."""
+    return blocks["k_ratio"] * blocks["r_ohm"] * capacitance(blocks, code)
+
+
 def first_order_khz(blocks, code, input_mv, delay_s):
-    """Pulse rate from R, C(code), the window and a delay at each reversal."""
-    capacitance = blocks["c0_farad"] + code * blocks["unit_farad"]
-    half_period = blocks["r_ohm"] * capacitance * blocks["window_v"] / (input_mv * 1e-3)
-    return 1e-3 / (half_period + 2.0 * delay_s)
+    """Pulse rate from R, C(code), the window, a delay at each reversal and the tap's compensation."""
+    half_period = blocks["r_ohm"] * capacitance(blocks, code) * blocks["window_v"] / (input_mv * 1e-3)
+    return 1e-3 / (half_period + 2.0 * (delay_s - compensation_s(blocks, code)))
 
 
 def best_code(blocks, delay_s):
@@ -184,7 +195,7 @@ CPL pulse 0 100f
 .options method=gear reltol=1e-4 chgtol=3e-16
 .tran 100n {stop_us}u
 .control
-save v(pulse) v(slope) v(xdut.out) v(xdut.vp) v(xdut.t500) v(xdut.xin.p1s) i(VDD)
+save v(pulse) v(slope) v(xdut.out) v(xdut.vk) v(xdut.t500) v(xdut.xin.p1s) i(VDD)
 run
 {measures}
 .endc
@@ -201,7 +212,7 @@ echo "pulse_width_us = $&width"
 """
 
 DELAY_MEASURES = """
-let excess = v(xdut.out) - v(xdut.vp) - v(xdut.t500)
+let excess = v(xdut.out) - v(xdut.vk) - v(xdut.t500)
 meas tran tcross when excess=0 rise=4
 meas tran tgate when v(xdut.xin.p1s)={half} rise=1 from=$&tcross
 let delay = (tgate - tcross)*1e9
@@ -246,7 +257,7 @@ XBIAS vdd 0 vdd ready iba ibb ibw ibh ibwd ibos bias
 XDIV vref 0 t50 t100 t300 t500 reference_divider
 XWIN vdd 0 out 0 t100 t500 ibw slope slope_n window_comparator
 XPG vdd 0 slope 0 0 ph1 ph1_n ph2 ph2_n inta inta_n nula nula_n intb intb_n nulb nulb_n phase_generator
-XIN vdd 0 0 0 t50 0 ph1 ph1_n ph2 ph2_n s 0 input_switch
+XIN vdd 0 0 0 t50 0 ph1 ph1_n ph2 ph2_n s 0 vk input_switch
 XLA vdd 0 iba load_mirror
 XLB vdd 0 ibb load_mirror
 XLH vdd 0 ibh load_mirror
@@ -296,10 +307,10 @@ def search_code(env):
     # run the first code once at full scale
     trial = run_parallel(env, {"trial": converter_deck(env, first, FULL_SCALE_MV, cal=False)})["trial"]
     rate_khz = need(trial, "pulse_khz", "trial")
-    capacitance = blocks["c0_farad"] + first * blocks["unit_farad"]
-    ramp_s = blocks["r_ohm"] * capacitance * blocks["window_v"] / (FULL_SCALE_MV * 1e-3)
-    effective_s = (1e-3 / rate_khz - ramp_s) / 2.0
+    ramp_s = blocks["r_ohm"] * capacitance(blocks, first) * blocks["window_v"] / (FULL_SCALE_MV * 1e-3)
+    effective_s = (1e-3 / rate_khz - ramp_s) / 2.0 + compensation_s(blocks, first)
     code = best_code(blocks, effective_s)
     progress("trial at code %d gave %.3f kHz, so %.1f ns at each reversal and code %d" % (
         first, rate_khz, effective_s * 1e9, code))
-    return {"code": code, "first_code": first, "block_delay_s": delay_s, "trial_khz": rate_khz}
+    return {"code": code, "first_code": first, "block_delay_s": delay_s, "trial_khz": rate_khz,
+            "k_ratio": blocks["k_ratio"], "compensation_s": compensation_s(blocks, code)}

@@ -1,5 +1,5 @@
 input resistance over temperature
-XIS vdd 0 sp sn t50 cal ph1 ph1n ph2 ph2n s vp input_switch
+XIS vdd 0 sp sn t50 cal ph1 ph1n ph2 ph2n s vp vk input_switch
 XDIV vref 0 t50 t100 t300 t500 reference_divider
 
 * shunt path in phase 1, summing node held at ground

@@ -34,6 +34,8 @@ def main():
     converter.report("delay_ns", converter.need(runs["full_scale"], "delay_ns", "full_scale"))
     converter.report("block_delay_ns", search["block_delay_s"] * 1e9)
     converter.report("effective_delay_ns", effective_ns)
+    converter.report("k_ratio", search["k_ratio"])
+    converter.report("compensation_ns", search["compensation_s"] * 1e9)
     converter.report("cal_error_pct", 100.0 * (tap * WINDOW_RATIO / full - 1.0))
     converter.report("pulse_width_us", converter.need(runs["full_scale"], "pulse_width_us", "full_scale"))
 

@@ -1,5 +1,5 @@
 * Input switch and input resistance
-.subckt input_switch VDD VSS SP SN T50 CAL PH1 PH1_N PH2 PH2_N S VP
+.subckt input_switch VDD VSS SP SN T50 CAL PH1 PH1_N PH2 PH2_N S VP VK
 
 * calibration select
 XMCI1 CAL_N CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum inverter, static input
@@ -27,18 +27,33 @@ XMC4 T50 P2C VP VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Rc, equal to the Thevenin resistance of the 50 mV tap (50k parallel 550k)
 XRC A M VSS rppd w=0.5u l=90u ; 45.8 kOhm at tt
 
-* Rrest, rppd with an rhigh section whose -2300 ppm/K cancels the rppd drift
-XRR1 M N1 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
-XRR2 N1 N2 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
-XRR3 N2 N3 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
-XRR4 N3 N4 VSS rppd w=0.5u l=70.9u ; trims the path to 250 kOhm with the switch
-XRH1 N4 S VSS rhigh w=0.5u l=5.4u ; 17.7 kOhm, cancels the +170 ppm/K of the rppd sections and the switch
+* Rrest, an rhigh section whose -2300 ppm/K cancels the rppd drift, then rppd to VK
+XRH1 M N1 VSS rhigh w=0.5u l=5.4u ; 17.7 kOhm, cancels the +170 ppm/K of the rppd sections and the switch
+XRR1 N1 N2 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
+XRR2 N2 N3 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
+XRR3 N3 N4 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
+XRR4 N4 K10 VSS rppd w=0.5u l=15.9u ; trims the path to 250 kOhm with the switch and the S-side section
+
+* S-side section, rppd alone so that k is a ratio of rppd
+* The compensation tap VK sits 22 kOhm from S (k = 0.089), and the other unit ends are spare tap points
+* a net change apart, each moving k*R*C by about 12 ns.
+XRK10 K10 K9 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
+XRK9 K9 VK VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
+XRK8 VK K7 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
+XRK7 K7 K6 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
+XRK6 K6 K5 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
+XRK5 K5 K4 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
+XRK4 K4 K3 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
+XRK3 K3 K2 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
+XRK2 K2 K1 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
+XRK1 K1 S VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
 
 * wire loads
 XW1 A VSS cparasitic c=4f
 XW2 M VSS cparasitic c=4f
 XW3 VP VSS cparasitic c=10f
 XW4 S VSS cparasitic c=6f
+XW5 VK VSS cparasitic c=4f
 .ends input_switch
 
 * NOR2 for the switch gates
