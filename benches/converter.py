@@ -263,7 +263,7 @@ XLB vdd 0 ibb load_mirror
 XLH vdd 0 ibh load_mirror
 XLW vdd 0 ibwd load_mirror
 XLO vdd 0 ibos load_mirror
-VDD vdd 0 {vdd}
+VDD vdd 0 pwl(0 0 10u {vdd})
 VREF vref 0 0.6
 VS s 0 0
 VOUT out_s 0 pwl(0 0.05 20u 0.05 36.25u 0.7 50u 0.7)

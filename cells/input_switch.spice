@@ -28,11 +28,11 @@ XMC4 T50 P2C VP VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRC A M VSS rppd w=0.5u l=90u ; 45.8 kOhm at tt
 
 * Rrest, an rhigh section whose -2300 ppm/K cancels the rppd drift, then rppd to VK
-XRH1 M N1 VSS rhigh w=0.5u l=5.4u ; 17.7 kOhm, cancels the +170 ppm/K of the rppd sections and the switch
+XRH1 M N1 VSS rhigh w=0.5u l=5.18u ; 17 kOhm, sets the drift from -20 to 85 C equal at the wcs and bcs corners (0.19%)
 XRR1 N1 N2 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
 XRR2 N2 N3 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
 XRR3 N3 N4 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
-XRR4 N4 K10 VSS rppd w=0.5u l=15.9u ; trims the path to 250 kOhm with the switch and the S-side section
+XRR4 N4 K10 VSS rppd w=0.5u l=17.315u ; trims the path to 250 kOhm with the switch and the S-side section
 
 * S-side section, rppd alone so that k is a ratio of rppd
 * The compensation tap VK sits 22 kOhm from S (k = 0.089), and the other unit ends are spare tap points
