@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/fount_tally.toml
 PYTHON  ?= python3
 
-.PHONY: all logic sim test signoff crossings clean
+.PHONY: all logic sim test signoff crossings one-millivolt clean
 
 all: logic
 
@@ -23,6 +23,14 @@ test:
 # Run the whole sign-off
 signoff: logic
 	$(SIGNOFF) run $(CONFIG)
+
+# Run the block benches at the crossings of the ranges (outside CI)
+crossings: logic
+	bash sweeps/crossings.sh
+
+# Run 1 mV over one whole period at the fast corner (outside CI)
+one-millivolt: logic
+	$(SIGNOFF) sim sweeps/long.toml one_millivolt --corner fast
 
 clean:
 	rm -rf build
