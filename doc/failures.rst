@@ -8,9 +8,14 @@ Input resistance drift
    27 C at the typical corner (``resistance_tc``). The switches' on-resistance (about 1.4 kOhm) rises with
    temperature, and both resistor materials have a positive second-order coefficient. The switches were
    widened to 4/0.3 um and the rhigh section raised to 17.7 kOhm, which left 0.015% between -20 and 85 C
-   at typical. At the slow and fast corners the change is 0.21% and 0.20%, because the kit moves rhigh's
-   sheet resistance by 25% and rppd's by 10%, so the share of rhigh and the cancellation move with
-   process.
+   at typical but 0.21% and 0.20% at the slow and fast corners, because the kit moves rhigh's sheet
+   resistance by 25% and rppd's by 10%, so the share of rhigh and the cancellation move with process.
+   Once the compensation tap split off an S-side section of short rppd units, the drift read 0.08%,
+   0.27% and 0.13% (typical, slow, fast). A sweep of the rhigh length in the ``resistance_tc`` deck
+   (5.4, 5.2, 5.18, 5.16, 5.0 and 4.8 um, with the rppd section keeping 250 kOhm) found equal drift at
+   both process corners with 5.18 um: 0.009%, 0.191% and 0.191%. The process spread of the two sheet
+   resistances leaves about 0.4% between the slow and fast drifts, so no fixed ratio can bring both
+   much below the 0.2% budget.
 
 Slow phase-generator bench
    A 12 us transient of the phase generator took 74 s with a 0.2 ns step limit. Letting the solver choose
@@ -82,3 +87,17 @@ Reversal-delay bench started in the wrong state
 Measures that named a vector
    ``meas ... from=t1`` with a vector name failed as bad syntax in ngspice's control language, and the
    supply current was not printed. The measures now use ``from=$&t1``.
+
+Block-delay deck with a fixed supply
+   After the input resistance gained its compensation tap, the trimmed bench's block-delay deck failed
+   its operating point at the slow corner. Gmin and source stepping failed, the transient operating
+   point gave NaN from the bias block onwards, and the result depended on unrelated parts of the matrix
+   (S-side units of 7 um passed, 5.2 and 10.4 um failed). The bias's start-up loop has no well-defined
+   operating point with the full supply applied at once. The deck now ramps the supply over 10 us, as
+   the whole-circuit decks do, and gives 55.8 ns at the slow corner.
+
+Default charge tolerance
+   With the reference decoupled by 10 pF, the typical ``full_scale_typical`` run with the solver's
+   default charge tolerance stopped with 'timestep too small' at 50.7 us, naming node vref, while the
+   swap dwell's second stage (``xpg.xdw1.x2``) crossed its threshold. The same deck with a charge
+   tolerance of 3e-16 C runs to the end in 7.5 minutes, so that value is kept.

@@ -92,6 +92,14 @@ process spread with the capacitors' 10% needs a trim range that six bits of abou
 two coefficients cancel in the series pair, and the process spread then needs C from 0.82 to 1.25 of
 5 pF, which the array covers.
 
+The window comparator compares OUT against VK, a tap of the input resistance 22 kOhm (k = 0.089 of R)
+from the summing node, not against the amplifier's reference input. Every delay at a reversal (the
+comparator, the switch drive, the settling of the summing node and the ping-pong swap) lengthens each half
+period by twice its value and bends the transfer curve by about 0.0047% of full scale per ns. VK sits
+k·Vs from VP, so both window edges move inward by k·Vs and each half period shortens by 2·k·R·C, which
+cancels a constant delay at every input. The section between VK and the summing node is rppd alone, so k
+is a ratio of like resistors, and R·C is trimmed to a constant, so k·R·C is the same at every corner.
+
 ## Files
 
 | Folder | Contents |
