@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/fount_tally.toml
 PYTHON  ?= python3
 
-.PHONY: all logic sim test signoff crossings one-millivolt clean
+.PHONY: all logic sim test signoff crossings one-millivolt delay-terms clean
 
 all: logic
 
@@ -31,6 +31,10 @@ crossings: logic
 # Run 1 mV over one whole period at the fast corner (outside CI)
 one-millivolt: logic
 	$(SIGNOFF) sim sweeps/long.toml one_millivolt --corner fast
+
+# Break the delay at each reversal into its terms (outside CI), CORNER=tt by default
+delay-terms: logic
+	$(SIGNOFF) sim sweeps/long.toml delay_terms --corner $(or $(CORNER),tt)
 
 clean:
 	rm -rf build

@@ -195,7 +195,7 @@ CPL pulse 0 100f
 .options method=gear reltol=1e-4 chgtol=3e-16
 .tran 100n {stop_us}u
 .control
-save v(pulse) v(slope) v(xdut.out) v(xdut.vk) v(xdut.t500) v(xdut.xin.p1s) i(VDD)
+save v(pulse) v(slope) v(xdut.out) v(xdut.vk) v(xdut.t500) v(xdut.xin.p1s) i(VDD) {saves}
 run
 {measures}
 .endc
@@ -229,7 +229,7 @@ def trim_sources(code, vdd):
     return "\n".join(lines)
 
 
-def converter_deck(env, code, input_mv, cal, first=4, pulses=8, stop_us=None, delay=False):
+def converter_deck(env, code, input_mv, cal, first=4, pulses=8, stop_us=None, delay=False, saves="", extra=""):
     vdd = env["vdd"]
     half_period_us = 10.0 * FULL_SCALE_MV / input_mv
     if stop_us is None:
@@ -239,7 +239,7 @@ def converter_deck(env, code, input_mv, cal, first=4, pulses=8, stop_us=None, de
         measures += DELAY_MEASURES.format(half=vdd / 2)
     return CONVERTER_DECK.format(
         root=ROOT, vdd=vdd, input_v=input_mv * 1e-3, trim_sources=trim_sources(code, vdd),
-        cal_v=vdd if cal else 0.0, stop_us="%.0f" % stop_us, measures=measures)
+        cal_v=vdd if cal else 0.0, stop_us="%.0f" % stop_us, measures=measures + extra, saves=saves)
 
 
 def report(name, value):
