@@ -6,7 +6,7 @@ XMB0 IB IB VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 
 * Filter the bias line, the timer edges would otherwise kick the shared bias through the mirror gates.
 XCIB VDD IB cap_cmim w=11.5u l=11.5u ; filters the bias line against timer edges
 
-* divide by about 200 with series stacks of unit devices, so the ratio holds at every corner
+* divide by about 70 with series stacks of unit devices, so the ratio holds at every corner
 XMD0 NG IB VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit copy, 100 nA
 XMD1 NG NG VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit diode, narrow so it stays saturated at the fast corner
 XMN1 PG NG DN1 VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 14 units in series pass a 14th
@@ -28,25 +28,18 @@ XCPG VDD PG cap_cmim w=11.5u l=11.5u ; filters the divided bias gate against tim
 
 * two timers take turns, the one for the present latch state runs and the other is held empty
 * timer A
-XMCA1 CA1 PG VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 14 units in series, about 0.5 nA
+XMCA1 CA1 PG VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 5 units in series, about 1.4 nA, well above the leakage into the ramp
 XMCA2 CA2 PG CA1 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
 XMCA3 CA3 PG CA2 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
 XMCA4 CA4 PG CA3 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCA5 CA5 PG CA4 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCA6 CA6 PG CA5 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCA7 CA7 PG CA6 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCA8 CA8 PG CA7 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCA9 CA9 PG CA8 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCA10 CA10 PG CA9 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCA11 CA11 PG CA10 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCA12 CA12 PG CA11 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCA13 CA13 PG CA12 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCA14 RAMPA PG CA13 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XCA RAMPA VSS cap_cmim w=34u l=34u ; timer capacitor, sets about 2 ms with the divided current
-XMRA1 RAMPA RA RSA VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; stack of two keeps the off leakage far below the charging current
-XMRA2 RSA RA VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reset stack, low leakage into the ramp
-XMSA1 SCHA RAMPA VDD VDD sg13_lv_pmos w=0.45u l=40u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; long devices set a threshold near half supply with a few nA of crowbar current
-XMSA2 SCHA RAMPA VSS VSS sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long-channel threshold stage on the ramp
+XMCA5 RAMPA PG CA4 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
+XCA RAMPA VSS cap_cmim w=80u l=80u ; timer capacitor, about 9.6 pF sets 2.3 ms with the divided current
+XMRA1 RAMPA RA RSA VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow stack of two, about 50 pA off leakage at 85 C
+XMRA2 RSA RA VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; reset stack, low leakage into the ramp
+XMSA1 SCHA RAMPA VDD VDD sg13_lv_pmos w=0.15u l=13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 2 um2 of gate, its tunnelling stays below 0.6 nA at 85 C
+XMSA2 SCHA RAMPA VSS VSS sg13_lv_nmos w=0.15u l=13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; threshold near 0.45 V, tracks the supply
+XMFA1 SCHA UA FA VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; positive feedback snaps the threshold stage
+XMFA2 FA RAB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; feedback off while the timer is held empty
 XMTAP UA SCHA VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long devices, the input moves slowly
 XMTAN UA SCHA VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long devices, the input moves slowly
 XMVAP UBA UA VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; one more stage gives the latch a sharp edge
@@ -57,21 +50,14 @@ XMCB1 CB1 PG VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68
 XMCB2 CB2 PG CB1 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
 XMCB3 CB3 PG CB2 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
 XMCB4 CB4 PG CB3 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCB5 CB5 PG CB4 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCB6 CB6 PG CB5 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCB7 CB7 PG CB6 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCB8 CB8 PG CB7 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCB9 CB9 PG CB8 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCB10 CB10 PG CB9 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCB11 CB11 PG CB10 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCB12 CB12 PG CB11 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCB13 CB13 PG CB12 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XMCB14 RAMPB PG CB13 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
-XCB RAMPB VSS cap_cmim w=34u l=34u ; timer capacitor, as timer A
-XMRB1 RAMPB RB RSB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reset stack, low leakage into the ramp
-XMRB2 RSB RB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reset stack, low leakage into the ramp
-XMSB1 SCHB RAMPB VDD VDD sg13_lv_pmos w=0.45u l=40u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; long-channel threshold stage on the ramp
-XMSB2 SCHB RAMPB VSS VSS sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long-channel threshold stage on the ramp
+XMCB5 RAMPB PG CB4 VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series unit of the timer source
+XCB RAMPB VSS cap_cmim w=80u l=80u ; timer capacitor, as timer A
+XMRB1 RAMPB RB RSB VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; reset stack, low leakage into the ramp
+XMRB2 RSB RB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; reset stack, low leakage into the ramp
+XMSB1 SCHB RAMPB VDD VDD sg13_lv_pmos w=0.15u l=13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; threshold stage, as timer A
+XMSB2 SCHB RAMPB VSS VSS sg13_lv_nmos w=0.15u l=13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; threshold stage, as timer A
+XMFB1 SCHB UB FB VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; positive feedback, as timer A
+XMFB2 FB RBB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; feedback off while the timer is held empty
 XMTBP UB SCHB VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long channel, slow logic node
 XMTBN UB SCHB VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long channel, slow logic node
 XMVBP UBB UB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic gate, minimum size
@@ -173,15 +159,6 @@ XW22 CA1 VSS cparasitic c=1f
 XW23 CA2 VSS cparasitic c=1f
 XW24 CA3 VSS cparasitic c=1f
 XW25 CA4 VSS cparasitic c=1f
-XW26 CA5 VSS cparasitic c=1f
-XW27 CA6 VSS cparasitic c=1f
-XW28 CA7 VSS cparasitic c=1f
-XW29 CA8 VSS cparasitic c=1f
-XW30 CA9 VSS cparasitic c=1f
-XW31 CA10 VSS cparasitic c=1f
-XW32 CA11 VSS cparasitic c=1f
-XW33 CA12 VSS cparasitic c=1f
-XW34 CA13 VSS cparasitic c=1f
 XW35 RAMPA VSS cparasitic c=3f
 XW36 SCHA VSS cparasitic c=1f
 XW37 UA VSS cparasitic c=1f
@@ -190,17 +167,10 @@ XW39 CB1 VSS cparasitic c=1f
 XW40 CB2 VSS cparasitic c=1f
 XW41 CB3 VSS cparasitic c=1f
 XW42 CB4 VSS cparasitic c=1f
-XW43 CB5 VSS cparasitic c=1f
-XW44 CB6 VSS cparasitic c=1f
-XW45 CB7 VSS cparasitic c=1f
-XW46 CB8 VSS cparasitic c=1f
-XW47 CB9 VSS cparasitic c=1f
-XW48 CB10 VSS cparasitic c=1f
-XW49 CB11 VSS cparasitic c=1f
-XW50 CB12 VSS cparasitic c=1f
-XW51 CB13 VSS cparasitic c=1f
 XW52 RAMPB VSS cparasitic c=3f
 XW53 SCHB VSS cparasitic c=1f
 XW54 UB VSS cparasitic c=1f
 XW55 UBB VSS cparasitic c=1f
+XW56 FA VSS cparasitic c=1f
+XW57 FB VSS cparasitic c=1f
 .ends watchdog
