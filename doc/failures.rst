@@ -82,3 +82,31 @@ Reversal-delay bench started in the wrong state
 Measures that named a vector
    ``meas ... from=t1`` with a vector name failed as bad syntax in ngspice's control language, and the
    supply current was not printed. The measures now use ``from=$&t1``.
+
+Watchdog period set by gate leakage
+   The threshold stages of the watchdog's timers had 24 um2 of thin-oxide gate on each ramp. At the fast
+   corner their tunnelling current (6.8 nA into the ramp at 0 V, 0.4 nA out of it near the trip) and the
+   reset stack's 0.3 nA of leakage outweighed the 0.5 nA timer current, so the ramp crawled up to
+   0.559 V against a trip near 0.58 V and the period spread from 0.6 ms (fast) to 2.03 ms (slow). The
+   timer current was raised to about 1.4 nA (five series units), the capacitors grew to 80 um square,
+   the threshold stages shrank to 0.15/13 um and the reset stacks to 0.15/0.13 um. The ``watchdog``
+   bench now gives 1.42 ms (fast), 2.32 ms (typical) and 3.38 ms (slow).
+
+Timestep too small named the bias's cascode gate
+   The fast-corner ``watchdog`` run stopped at 1.452 ms with 'timestep too small' at xbias.vcn. That
+   node moved by less than 3 nV across the failing step and by under 1 nV through the whole swap in a
+   run with 20 ns steps, so nothing kicks it in this bench. It is named because it is the first
+   unknown of the matrix, and with the watchdog instance placed ahead of the bias the same run stopped
+   at the same instant naming ib_wd. The failing step was the start of the latch flip, after the
+   threshold chain had crawled through its high-gain region on 500 ns steps. The resized watchdog still
+   stopped at 3.18 ms at the typical corner at the same point of the chain, so each threshold stage now
+   has positive feedback from its second inverter, switched off while its timer is held empty. The
+   watchdog bench then runs to the end at every corner with the project's tolerances.
+
+READY lags the 10 us supply ramp
+   READY trips about 0.09 V higher on the 10 us ramp than on the 1 ms ramp at every corner (slow 1.063
+   against 0.965 V, typical 1.006 against 0.912 V). Twice the sense current gave 1.040 V at the slow
+   corner, and a lighter buffer input on top of that gave 1.033 V but moved the 1 ms trip to 0.859 V
+   (typical) and 0.811 V (fast), below the 0.9 V floor. A shorter sink gave 0.922 V at the slow corner
+   with a 1 ms trip of 0.811 V. The lag did not shrink with the sense current or the sink's area, so
+   the sense node's own capacitance is not its cause. The bias is unchanged and the row stays pending.
