@@ -47,11 +47,11 @@ First-order code off by four steps
    integrating capacitor, and the settling of S). The code search now runs the first-order code once at
    50 mV and takes the delay that run implies, which gave code 21 and 100.18 kHz.
 
-Watchdog with two timers
-   A later watchdog with two timers taking turns and a filtered bias line stopped the typical
-   whole-circuit run (full_scale_typical, and the trimmed bench's 50 mV run) with 'timestep too small' at
-   50 us, where the single-timer watchdog had let both finish. The single-timer watchdog is kept, with
-   its 1.06 ms period at the typical corner below the 1.2 ms bound, and the row stays pending.
+Watchdog with a counter
+   A later watchdog that added a counter to the two ramps taking turns stopped the typical whole-circuit
+   run (full_scale_typical, and the trimmed bench's 50 mV run) with 'timestep too small' at 50 us, where
+   the watchdog without a counter had let both finish. The design without a counter (two ramps, a latch
+   and a filtered bias line) was kept.
 
 OTA gain of 54 dB
    A simple-mirror first stage gave only 54 dB, because the kit's lv NMOS has a gm/gds of about 30 to 45
