@@ -98,4 +98,11 @@ XMN3 X3 X2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 XMP3 X3 X2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; squares the slow edge
 XMN4 Y X3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; output, minimum
 XMP4 Y X3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; output, minimum
+
+* Hold X3 from the output with a weak keeper, so that the squaring stage snaps once it starts to move
+* instead of crawling through its high-gain region on the slow edge of X2.
+XMK1 X3 Y VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, W/L a fifteenth of the squaring stage
+XMK2 X3 Y VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, W/L a fifteenth of the squaring stage
+XW3 X3 VSS cparasitic c=1f
+XW4 Y VSS cparasitic c=1f
 .ends phase_generator_dwell
