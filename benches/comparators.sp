@@ -27,8 +27,13 @@ VVPSRC vp_src 0 PWL(0u 0 53u 0 53.005u 0.05 106.005u 0.05 106.01u 0 114.015u 0
 + 114.02u 0.05 138.055u 0.05)
 RVP vp_src vp 1k
 
+* compensation tap, the same steps through its Thevenin resistance
+VVKSRC vk_src 0 PWL(0u 0 53u 0 53.005u 0.05 106.005u 0.05 106.01u 0 114.015u 0
++ 114.02u 0.05 138.055u 0.05)
+RVK vk_src vk 21k
+
 * comparators with the gate loads of the next stages
-XWIN vdd_win 0 out vp vl vh ib_win slope slope_n window_comparator
+XWIN vdd_win 0 out vk vl vh ib_win slope slope_n window_comparator
 XHAND vdd_hand 0 out vp vc ib_hand hand hand_n handover_comparator
 CSLOPE slope 0 30f
 CSLOPEN slope_n 0 30f
@@ -37,9 +42,10 @@ CHANDN hand_n 0 20f
 
 .options method=gear reltol=1e-4 chgtol=3e-16
 .control
-save v(vdd) v(out) v(vp) v(slope) v(hand) i(vwin) i(vhand)
+save v(vdd) v(out) v(vp) v(vk) v(slope) v(hand) i(vwin) i(vhand)
 tran 2n 138.05u 0 4n
 let ovp = v(out) - v(vp)
+let ovk = v(out) - v(vk)
 let half = 0.5 * mean(v(vdd))
 
 * window trips on slow passes, 4 mV/us
@@ -47,10 +53,10 @@ meas tran t_high0 when v(slope)=$&half fall=1 td=19.75u
 meas tran t_low0 when v(slope)=$&half rise=1 td=44.75u
 meas tran t_high50 when v(slope)=$&half fall=1 td=72.755u
 meas tran t_low50 when v(slope)=$&half rise=1 td=97.755u
-meas tran trip_high0 find ovp at=$&t_high0
-meas tran trip_low0 find ovp at=$&t_low0
-meas tran trip_high50 find ovp at=$&t_high50
-meas tran trip_low50 find ovp at=$&t_low50
+meas tran trip_high0 find ovk at=$&t_high0
+meas tran trip_low0 find ovk at=$&t_low0
+meas tran trip_high50 find ovk at=$&t_high50
+meas tran trip_low50 find ovk at=$&t_low50
 let high0 = (trip_high0 - 0.5) * 1e3
 let high50 = (trip_high50 - 0.5) * 1e3
 let low0 = (trip_low0 - 0.1) * 1e3
@@ -93,13 +99,13 @@ echo "handover_error_mv = $&handover_error"
 echo "handover_hysteresis_mv = $&handover_hysteresis"
 
 * decisions on 40 mV/us ramps, tap crossing to SLOPE at half supply
-meas tran cross_high0 when ovp=0.5 rise=1 td=107.51u
+meas tran cross_high0 when ovk=0.5 rise=1 td=107.51u
 meas tran slope_high0 when v(slope)=$&half fall=1 td=107.51u
-meas tran cross_low0 when ovp=0.1 fall=1 td=111.515u
+meas tran cross_low0 when ovk=0.1 fall=1 td=111.515u
 meas tran slope_low0 when v(slope)=$&half rise=1 td=111.515u
-meas tran cross_high50 when ovp=0.5 rise=1 td=115.52u
+meas tran cross_high50 when ovk=0.5 rise=1 td=115.52u
 meas tran slope_high50 when v(slope)=$&half fall=1 td=115.52u
-meas tran cross_low50 when ovp=0.1 fall=1 td=119.525u
+meas tran cross_low50 when ovk=0.1 fall=1 td=119.525u
 meas tran slope_low50 when v(slope)=$&half rise=1 td=119.525u
 let delays = vector(4)
 let delays[0] = slope_high0 - cross_high0

@@ -82,3 +82,26 @@ Reversal-delay bench started in the wrong state
 Measures that named a vector
    ``meas ... from=t1`` with a vector name failed as bad syntax in ngspice's control language, and the
    supply current was not printed. The measures now use ``from=$&t1``.
+
+Window comparator slow at VH with VK at 50 mV
+   At the slow corner the decision at VH took 75 ns with the reference input at 50 mV against 49 ns at
+   zero. With OUT near 0.55 V the 2 um tail of the OUT pair had about 0.14 V across it and gave 2% less
+   current than the tail of the reference pair, whose drain sat 0.12 V lower. The gain of the OUT pair
+   fell below that of the reference pair, so the trip moved by about 1 mV, which is 25 ns at 40 mV/us.
+   Wider input pairs gained 40 mV of headroom but loaded N1 and N2 and were slower at every corner
+   (slow 87 ns). The tails were lengthened to 16 um, which holds their current within 1% from 0.14 to
+   0.6 V, raised to 400 nA, and the followers were made narrow and long so that the reference pair sits
+   near the OUT pair's common mode at VH. The second stage was cut to 0.7 of its diode to pay for the
+   tail current. The slow decision is 48.1 ns.
+
+Window width over mismatch
+   With mismatch (30 samples at the typical corner, ``comparators_match``) the window's width at 50 mV
+   moved by -4.6 to +10.3 mV against its width at zero input, and 11 samples made no trip within 40 mV
+   of a tap. The first-stage loads are 0.3/0.3 um NMOS with a cross-coupled pair at 0.9 of the diode,
+   whose threshold mismatch is about 13 mV (one sigma) each. That offset, and the latching that it
+   causes in some samples, moves the OUT pair along its tanh curve. At the VH trip the pair already
+   carries 45 mV, where its transconductance is about 0.6 of the value at balance, so any offset current
+   referred through it differs between zero input and 50 mV and acts as a gain mismatch of several
+   percent. The tails are sized for the match, but the loads and the gain stages are not. Open: the
+   first stage needs loads of several um2 and a cross-coupling ratio that holds over mismatch, or a
+   linearised input stage, and both cost speed that the current budget does not yet cover.
