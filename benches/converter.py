@@ -193,7 +193,9 @@ RCS css cs 1k
 XDUT vdd 0 sp sn vref en pulse slope ready cs t5 t4 t3 t2 t1 t0 fount_tally
 CPL pulse 0 100f
 .options method=gear reltol=1e-4 chgtol=3e-16
-.tran 100n {stop_us}u
+* Limit the step to 20 ns, since 100 ns steps across a comparator edge stopped runs with
+* "timestep too small" at random edges.
+.tran 100n {stop_us}u 0 20n
 .control
 save v(pulse) v(slope) v(xdut.out) v(xdut.vk) v(xdut.t500) v(xdut.xin.p1s) i(VDD) {saves}
 run

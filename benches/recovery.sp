@@ -27,7 +27,9 @@ XDUT vdd 0 sp sn vref en pulse slope ready cs t5 t4 t3 t2 t1 t0 fount_tally
 CPL pulse 0 100f
 
 .options method=gear reltol=1e-4 chgtol=3e-16
-.tran 1u 7.2m
+* Limit the step to 200 ns, since 1 us steps across a comparator edge stopped the run with
+* "timestep too small".
+.tran 1u 7.2m 0 200n
 .control
 save v(pulse) v(xdut.swap)
 run

@@ -44,7 +44,9 @@ RT1 t1_s t1 1k
 RT0 t0_s t0 1k
 
 .options method=gear reltol=1e-4 chgtol=3e-16
-.tran 100n 280u
+* Limit the step to 20 ns, since 100 ns steps across a comparator edge stopped runs with
+* "timestep too small" at random edges.
+.tran 100n 280u 0 20n
 .control
 save v(pulse) v(ready) v(cs) v(vdd)
 run

@@ -30,7 +30,9 @@ XDUT vdd 0 sp sn vref en pulse slope ready cs t5 t4 t3 t2 t1 t0 fount_tally
 CPL pulse 0 100f
 
 .options method=gear reltol=1e-4 chgtol=3e-16
-.tran 100n 135u
+* Limit the step to 20 ns, since 100 ns steps across a comparator edge stopped runs with
+* "timestep too small" at random edges.
+.tran 100n 135u 0 20n
 .control
 save v(pulse)
 
