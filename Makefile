@@ -3,10 +3,21 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/fount_tally.toml
 PYTHON  ?= python3
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all logic sim test signoff crossings clean
+.PHONY: all logic layout layout-png sim test signoff crossings clean
 
-all: logic
+all: logic layout
+
+# Draw integrator_core: build/layout/integrator_core.gds, which is never committed
+layout:
+	$(KLAYOUT) -zz -r layout/integrator_core.py
+
+# Render the committed picture doc/integrator_core_layout.png from that GDS
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/integrator_core_png.py
 
 # Build the calibration logic for d_cosim
 logic:

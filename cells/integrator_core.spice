@@ -21,12 +21,6 @@ XMCDA APA NULA_N APA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 XCNA ANA VSS cap_cmim w=25.77u l=25.77u ; 1 pF holds the nulling voltage
 XCPA APA VSS cap_cmim w=25.77u l=25.77u ; matched to XCNA
 
-* wire loads
-XWA1 NA VSS cparasitic c=3f
-XWA2 OA VSS cparasitic c=5f
-XWA3 ANA VSS cparasitic c=3f
-XWA4 APA VSS cparasitic c=3f
-
 * OTA B
 XOTAB VDD VSS VP NB OB APB ANB IBB ota
 
@@ -46,15 +40,4 @@ XMCB VC NULB APB VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.8
 XMCDB APB NULB_N APB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; dummy, half size, cancels the channel charge
 XCNB ANB VSS cap_cmim w=25.77u l=25.77u ; 1 pF holds the nulling voltage
 XCPB APB VSS cap_cmim w=25.77u l=25.77u ; matched to XCNB
-
-* wire loads
-XWB1 NB VSS cparasitic c=3f
-XWB2 OB VSS cparasitic c=5f
-XWB3 ANB VSS cparasitic c=3f
-XWB4 APB VSS cparasitic c=3f
-
-* shared nets
-XW1 S VSS cparasitic c=5f
-XW2 OUT VSS cparasitic c=10f
-XW3 VP VSS cparasitic c=5f
 .ends integrator_core

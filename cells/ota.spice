@@ -45,16 +45,4 @@ XM7 OUT BN VSS VSS sg13_lv_nmos w=2u l=12u ng=1 m=11 as=0.68p ad=0.68p ps=4.68u 
 * cascode compensation
 XCC OUT CC cap_cmim w=13.5u l=13.5u ; 0.28 pF, sets the unity-gain frequency with the main pair gm
 XRC CC F2 VSS rppd w=0.5u l=35u ; 18 kOhm lead for phase margin, more would raise the peak of the cascode pole pair
-
-* wire loads
-XW1 TAIL VSS cparasitic c=2f
-XW2 F1 VSS cparasitic c=2f
-XW3 F2 VSS cparasitic c=2f
-XW4 G VSS cparasitic c=2f
-XW5 X VSS cparasitic c=2f
-XW6 OUT VSS cparasitic c=3f
-XW7 TAILA VSS cparasitic c=1f
-XW8 CC VSS cparasitic c=1f
-XW9 P1 VSS cparasitic c=1f
-XW10 P2 VSS cparasitic c=1f
 .ends ota
