@@ -3,17 +3,28 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/fount_tally.toml
 PYTHON  ?= python3
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all logic sim test signoff crossings one-millivolt delay-terms clean
+.PHONY: all logic layout layout-png sim test signoff crossings one-millivolt delay-terms clean
 
-all: logic
+all: logic layout
+
+# Draw integrator_core: build/layout/integrator_core.gds, which is never committed
+layout:
+	$(KLAYOUT) -zz -r layout/integrator_core.py
+
+# Render the committed picture doc/integrator_core_layout.png from that GDS
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/integrator_core_png.py
 
 # Build the calibration logic for d_cosim
 logic:
 	$(MAKE) -C logic
 
 # Run the typical full-scale simulation
-sim: logic
+sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) full_scale_typical --corner tt
 
 # Run the measurement tests
@@ -21,19 +32,19 @@ test:
 	$(PYTHON) -m pytest -v tests
 
 # Run the whole sign-off
-signoff: logic
+signoff: logic layout
 	$(SIGNOFF) run $(CONFIG)
 
 # Run the block benches at the crossings of the ranges (outside CI)
-crossings: logic
+crossings: logic layout
 	bash sweeps/crossings.sh
 
 # Run 1 mV over one whole period at the fast corner (outside CI)
-one-millivolt: logic
+one-millivolt: logic layout
 	$(SIGNOFF) sim sweeps/long.toml one_millivolt --corner fast
 
 # Break the delay at each reversal into its terms (outside CI), CORNER=tt by default
-delay-terms: logic
+delay-terms: logic layout
 	$(SIGNOFF) sim sweeps/long.toml delay_terms --corner $(or $(CORNER),tt)
 
 clean:
