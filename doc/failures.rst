@@ -152,3 +152,19 @@ Window width over mismatch
    percent. The tails are sized for the match, but the loads and the gain stages are not. Open: the
    first stage needs loads of several um2 and a cross-coupling ratio that holds over mismatch, or a
    linearised input stage, and both cost speed that the current budget does not yet cover.
+
+Timestep too small at comparator edges
+   With the compensation tap in place, whole-circuit runs still stopped with 'timestep too small' at
+   random points: the typical and slow trial runs of the trimmed bench after 148.7 and 142.4 us, the slow
+   calibration run at 19.0 us, the fast recovery run at 31.9 us. The node that ngspice names (vref, sn)
+   is the first unknown of the matrix, not the cause. Saving every node up to the stop showed the window
+   comparator in the middle of a decision (its first-stage nodes moving by 0.3 V over the last steps),
+   or the swap dwell's squaring stage crossing its threshold, each taken on the 100 ns maximum step.
+   Tolerances did not help: with the default charge tolerance, gmin 1e-11, abstol 1e-10, rshunt 1e12,
+   vntol 1e-5, maxord 1 and reltol 1e-3 each stopped at or before the same point, and trtol 1 ran to the
+   end no faster than a charge tolerance of 3e-16. The same stop moved or vanished when only the stop
+   time changed, so it is a chance event at a regenerative edge rather than a fault of one node. A
+   maximum step of 20 ns carried the slow calibration run through (98.06 kHz on the tap at code 4) and
+   took the typical full-scale deck to its end even with the default charge tolerance. The whole-circuit
+   decks now limit the step to 20 ns (200 ns in the 7.2 ms recovery run), keep the charge tolerance of
+   3e-16, and the swap dwell's squaring stage has a weak keeper so that it snaps.
