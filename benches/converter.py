@@ -231,7 +231,7 @@ def trim_sources(code, vdd):
     return "\n".join(lines)
 
 
-def converter_deck(env, code, input_mv, cal, first=4, pulses=8, stop_us=None, delay=False, saves="", extra=""):
+def converter_deck(env, code, input_mv, cal, first=3, pulses=6, stop_us=None, delay=False, saves="", extra=""):
     vdd = env["vdd"]
     half_period_us = 10.0 * FULL_SCALE_MV / input_mv
     if stop_us is None:
@@ -307,7 +307,7 @@ def search_code(env):
     progress("first-order code %d with a block delay of %.1f ns" % (first, delay_s * 1e9))
 
     # run the first code once at full scale
-    trial = run_parallel(env, {"trial": converter_deck(env, first, FULL_SCALE_MV, cal=False)})["trial"]
+    trial = run_parallel(env, {"trial": converter_deck(env, first, FULL_SCALE_MV, cal=False, pulses=4)})["trial"]
     rate_khz = need(trial, "pulse_khz", "trial")
     ramp_s = blocks["r_ohm"] * capacitance(blocks, first) * blocks["window_v"] / (FULL_SCALE_MV * 1e-3)
     effective_s = (1e-3 / rate_khz - ramp_s) / 2.0 + compensation_s(blocks, first)
