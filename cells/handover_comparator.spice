@@ -47,8 +47,15 @@ XMQ4 Q D4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.
 XMLK Q VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; leakage pull-down defines Q while the bias is off
 
 * output drivers
-XMI1 S1 Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; first inverter, light load on Q
-XMI2 S1 Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; first inverter, light load on Q
+* Schmitt trigger on Q
+* The fourth stage carries only about 12 nA, so a current keeper on Q would add input hysteresis.
+* The Schmitt trigger holds its hysteresis as a voltage on Q, which the gain ahead of Q makes small.
+XMI1 SP Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; upper half of the pull-up
+XMI1B S1 Q SP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; lower half of the pull-up
+XMI1F SP S1 VSS VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; feedback, lowers the threshold for a falling Q
+XMI2 SN Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; lower half of the pull-down
+XMI2B S1 Q SN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; upper half of the pull-down
+XMI2F SN S1 VDD VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; feedback, raises the threshold for a rising Q
 XMI3 HAND S1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; output driver, twice n for equal edges
 XMI4 HAND S1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; output driver
 XMI5 HAND_N HAND VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; complement driver, twice n for equal edges
@@ -66,4 +73,6 @@ XW8 TB VSS cparasitic c=1f
 XW9 VPS VSS cparasitic c=1f
 XW10 GNS VSS cparasitic c=1f
 XW11 S1 VSS cparasitic c=1f
+XW12 SP VSS cparasitic c=0.5f
+XW13 SN VSS cparasitic c=0.5f
 .ends handover_comparator
