@@ -152,3 +152,37 @@ Window width over mismatch
    percent. The tails are sized for the match, but the loads and the gain stages are not. Open: the
    first stage needs loads of several um2 and a cross-coupling ratio that holds over mismatch, or a
    linearised input stage, and both cost speed that the current budget does not yet cover.
+
+Window comparator latching over mismatch
+   The first stage now has degenerated input pairs. Each pair has two 200 nA half tails with about
+   1 MOhm of rhigh between the sources. The loads are 750 kOhm rhigh resistors, followed by a PMOS
+   second stage into diodes that are cross-coupled at 0.8. In 30 mismatch samples at the typical corner
+   (``comparators_match``) every sample trips at both taps. The trips lie within -31 to +34 mV of the
+   taps (sigma 15 mV), the width error at 50 mV spans -2.7 to +0.6 mV (sigma 0.94 mV, 3 sigma -3.5 mV
+   against 0.8 mV), and the nominal width error is 0.08, -0.06 and -0.64 mV at the typical, slow and
+   fast corners. The offsets come from the second stage. With only about 1.1 of resistive gain ahead
+   of it, its load mismatch is not divided down. The decision now takes 65.6, 76.6 and 56.3 ns
+   (``comparators``) against 50 ns, because the resistive first stage adds about 8 ns and little gain.
+   Several attempts were made. A 20 fF capacitor across each degeneration resistor gave 44 to 48 ns,
+   but a 400 mV step of OUT then coupled the tap device's source down and tripped the comparator at the
+   wrong tap, so it was removed. Wider input devices (4 um) loaded N1 and N2 (62 to 66 ns). A lower
+   cross-coupling ratio in the second stage (0.3 to 0.7) moved the gain to Q and was slower (62 to
+   90 ns), and twice the fourth-stage current gave 55 ns at 3.7 uA. Open: a first stage with more gain
+   whose loads do not add mismatch current, for example NMOS sinks of several um2 under common-mode
+   feedback.
+
+Handover comparator over mismatch
+   The handover comparator has the same first stage that latched in the window comparator (0.3/0.5 um
+   NMOS loads, cross-coupled at 0.8, 75 nA tails). In 30 mismatch samples at the typical corner
+   (``comparators_handover``) 14 samples made no trip within 50 mV of the tap. Among the others the
+   centre lay within -35 to +44 mV and the hysteresis reached 58 mV, against limits of 10 mV. The input
+   devices and followers (1/0.5 um, 3.1 mV sigma each) also give more than 6 mV of offset sigma on their
+   own. The comparator is unchanged apart from its output stage and stays open.
+
+Comparator Q crawling through the first inverter
+   Q of each comparator is a high-impedance node that falls slowly through the first inverter's
+   threshold, which stopped whole-circuit runs with 'timestep too small'. The window comparator now
+   has a 20 nA keeper from S1 back onto Q (about 1 ns of delay, no extra edge in
+   ``comparators_chatter``). The handover's fourth stage carries only about 12 nA. A 5 nA keeper there
+   raised its hysteresis to 12.2 mV at the slow corner, so its first inverter became a Schmitt trigger
+   instead (hysteresis 5.6, 7.9 and 5.0 mV at the typical, slow and fast corners).
