@@ -70,7 +70,8 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
        long hold, which at 1 mV can stall the ramp while every row passes.
      - serious
      - Differential storage, and a null refreshed at each centre crossing or watchdog swap.
-     - Not run yet. A 1 mV transistor run at the fast corner is listed in ``signoff/pending``.
+     - ``one_millivolt`` (``make one-millivolt``, outside CI), 1 mV over one whole period at the fast
+       corner, 1.7 to 2.3 kHz.
    * - S2
      - If READY's trip sits above 1.08 V at the slow corner, the logic never leaves reset, CAL_DONE never
        rises, and the start-up bench still passes on the reset code.
@@ -88,3 +89,60 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
      - ``one_shot`` (width, missed pulses), ``trimmed`` (``pulse_width_us``), ``full_scale_typical``.
        In the sign-off run on the schematic the one-shot gives 1.67 to 3.42 us over the corners with no
        missed pulse.
+   * - R9
+     - At the typical corner the first circuit's delay per reversal, T(50 mV) - T(25 mV)/2, was 114 ns
+       and bent the transfer curve by about 0.53% of full scale against the 0.3% limit.
+     - serious
+     - The window comparator compares OUT against VK, a tap of the input resistance at k·R from S, so
+       each half period shortens by 2·k·R·C. The S-side section is rppd units with spare tap points.
+     - ``trimmed`` (``effective_delay_ns``, row ``effective_delay`` at 40 ns, every corner).
+       ``delay_terms`` (``make delay-terms``, outside CI) breaks the delay into the comparator, the
+       switch drive, the gap between the phases, the settling of S and the swap.
+   * - R10
+     - Whole-circuit runs at the slow and fast corners stopped with 'timestep too small', naming vref or
+       the bias's cascode gate.
+     - serious
+     - The benches decouple the reference with 10 pF. The named node is the first unknown of the matrix.
+       The stops came at regenerative edges taken on long steps (the window comparator's decision, the
+       swap dwell, the watchdog's threshold chain), so those stages now snap and the whole-circuit decks
+       limit the step to 20 ns. The default charge tolerance stopped the typical full-scale run at
+       50.7 us, so 3e-16 stays.
+     - Every whole-circuit bench at every corner in the sign-off run, and ``watchdog`` at the fast corner.
+   * - R11
+     - A model that compares OUT - VP misses the 2·k·R·C of the compensation.
+     - serious
+     - The model splits R at VK on both paths.
+     - The model is not built yet. Listed in ``signoff/pending``.
+   * - R12
+     - One comparator delay in the model misstates the INL when part of it grows as 1/slope.
+     - serious
+     - The model's delay is t0 + V1/slope, and its td is held to the transistors' within 10 ns.
+     - The model is not built yet. Listed in ``signoff/pending``.
+   * - R13
+     - At the reversal OUT - VK steps back by up to 2·k·Vs towards the threshold just crossed, so the
+       window comparator can chatter.
+     - serious
+     - The tap select is driven by the comparator's own output, ahead of the phase generator.
+     - ``comparators_chatter``: VK behind 21 kOhm steps 9 mV back 30 ns after each decision. No extra
+       edge at any corner (row ``window_chatter``).
+   * - R14
+     - k set from the typical corner leaves the slow corner at the edge of the residual budget.
+     - minor
+     - k comes from td measured with the tap in place at the slow and fast corners, and the S-side
+       section is ten rppd units of 2.45 kOhm whose ends are spare tap points (12 ns of k·R·C each).
+     - ``trimmed`` (``effective_delay_ns``) at every corner.
+   * - R15
+     - Gain mismatch between the window comparator's two input pairs widens the window in proportion to
+       Vs and acts as a random td.
+     - minor
+     - The pairs are degenerated and their tails matched.
+     - ``comparators_match`` (rows ``window_width_error`` at every corner and ``window_width_match``
+       over 30 samples). Over mismatch the width error is -3.5 mV at 3 sigma against 0.8 mV, and the
+       row is listed in ``signoff/pending``. The same mismatch run found the first window comparator
+       and the handover comparator latching (see the design failures).
+   * - R16
+     - The virtual ground's bandwidth error follows the OTA's unity-gain frequency, which moves with
+       temperature, so full scale drifts after the trim.
+     - minor
+     - The model carries the OTA's unity-gain frequency at each temperature.
+     - The drift bench on the model is not built yet. Listed in ``signoff/pending``.
