@@ -293,12 +293,19 @@ def block_delay(env):
     return need(figures, "block_delay_ns", "block_delay") * 1e-9
 
 
+def trial_rate(env, code, name):
+    """Full-scale rate of the whole circuit at one code, over one whole period."""
+    figures = run_parallel(env, {name: converter_deck(env, code, FULL_SCALE_MV, cal=False, first=2, pulses=2)})
+    return need(figures[name], "pulse_khz", name)
+
+
 def search_code(env):
-    """Pick the code in two steps: first order from the blocks, then corrected by one full-scale run.
+    """Pick the code from the blocks' first-order code and two full-scale trial runs.
 
     The whole circuit adds delay at each reversal and handover that the block benches do not
-    see, so the first-order code is run once at 50 mV and the delay that the run implies
-    replaces the blocks' delay in the second choice.
+    see, and its period grows faster with C than R*C*dV/Vs at the slow corner. The first trial
+    gives the delay that the run implies, the second runs the code that this delay picks, and
+    the code is then interpolated from the two periods, which are linear in C.
     """
     progress("measuring R, C and the window at %s" % env["corner"])
     blocks = block_figures(env)
@@ -307,12 +314,20 @@ def search_code(env):
     progress("first-order code %d with a block delay of %.1f ns" % (first, delay_s * 1e9))
 
     # run the first code once at full scale
-    trial = run_parallel(env, {"trial": converter_deck(env, first, FULL_SCALE_MV, cal=False, pulses=4)})["trial"]
-    rate_khz = need(trial, "pulse_khz", "trial")
+    first_khz = trial_rate(env, first, "trial")
     ramp_s = blocks["r_ohm"] * capacitance(blocks, first) * blocks["window_v"] / (FULL_SCALE_MV * 1e-3)
-    effective_s = (1e-3 / rate_khz - ramp_s) / 2.0 + compensation_s(blocks, first)
-    code = best_code(blocks, effective_s)
+    effective_s = (1e-3 / first_khz - ramp_s) / 2.0 + compensation_s(blocks, first)
+    second = best_code(blocks, effective_s)
     progress("trial at code %d gave %.3f kHz, so %.1f ns at each reversal and code %d" % (
-        first, rate_khz, effective_s * 1e9, code))
-    return {"code": code, "first_code": first, "block_delay_s": delay_s, "trial_khz": rate_khz,
+        first, first_khz, effective_s * 1e9, second))
+
+    # run the second code and interpolate the period between the two trials
+    code = second
+    if second != first:
+        second_khz = trial_rate(env, second, "second_trial")
+        slope = (1.0 / second_khz - 1.0 / first_khz) / (second - first)
+        estimate = second + (1.0 / TARGET_KHZ - 1.0 / second_khz) / slope if slope > 0 else second
+        code = int(min(max(round(estimate), CODES[0]), CODES[-1]))
+        progress("trial at code %d gave %.3f kHz, so code %d" % (second, second_khz, code))
+    return {"code": code, "first_code": first, "block_delay_s": delay_s, "trial_khz": first_khz,
             "k_ratio": blocks["k_ratio"], "compensation_s": compensation_s(blocks, code)}

@@ -32,21 +32,22 @@ XRH1 M N1 VSS rhigh w=0.5u l=5.18u ; 17 kOhm, sets the drift from -20 to 85 C eq
 XRR1 N1 N2 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
 XRR2 N2 N3 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
 XRR3 N3 N4 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
-XRR4 N4 K10 VSS rppd w=0.5u l=17.315u ; trims the path to 250 kOhm with the switch and the S-side section
+XRR4 N4 K10 VSS rppd w=0.5u l=20.8u ; trims the path to 250 kOhm with the switch and the S-side section
 
 * S-side section, rppd alone so that k is a ratio of rppd
-* The compensation tap VK sits 22 kOhm from S (k = 0.089), and the other unit ends are spare tap points
-* a net change apart, each moving k*R*C by about 12 ns.
-XRK10 K10 K9 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
-XRK9 K9 VK VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
-XRK8 VK K7 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
-XRK7 K7 K6 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
-XRK6 K6 K5 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
-XRK5 K5 K4 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
-XRK4 K4 K3 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
-XRK3 K3 K2 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
-XRK2 K2 K1 VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
-XRK1 K1 S VSS rppd w=0.5u l=5.2u ; 2.45 kOhm unit
+* The compensation tap VK sits seven units (18.2 kOhm, k = 0.073) from S, which sets k*R*C to the mean
+* of the delay at the slow and fast corners. The other unit ends are spare tap points a net change
+* apart, each moving k*R*C by about 13 ns.
+XRK10 K10 K9 VSS rppd w=0.5u l=4.85u ; 2.6 kOhm unit
+XRK9 K9 K8 VSS rppd w=0.5u l=4.85u ; 2.6 kOhm unit
+XRK8 K8 VK VSS rppd w=0.5u l=4.85u ; 2.6 kOhm unit
+XRK7 VK K6 VSS rppd w=0.5u l=4.85u ; 2.6 kOhm unit
+XRK6 K6 K5 VSS rppd w=0.5u l=4.85u ; 2.6 kOhm unit
+XRK5 K5 K4 VSS rppd w=0.5u l=4.85u ; 2.6 kOhm unit
+XRK4 K4 K3 VSS rppd w=0.5u l=4.85u ; 2.6 kOhm unit
+XRK3 K3 K2 VSS rppd w=0.5u l=4.85u ; 2.6 kOhm unit
+XRK2 K2 K1 VSS rppd w=0.5u l=4.85u ; 2.6 kOhm unit
+XRK1 K1 S VSS rppd w=0.5u l=4.85u ; 2.6 kOhm unit
 
 * wire loads
 XW1 A VSS cparasitic c=4f

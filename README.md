@@ -92,7 +92,7 @@ process spread with the capacitors' 10% needs a trim range that six bits of abou
 two coefficients cancel in the series pair, and the process spread then needs C from 0.82 to 1.25 of
 5 pF, which the array covers.
 
-The window comparator compares OUT against VK, a tap of the input resistance 22 kOhm (k = 0.089 of R)
+The window comparator compares OUT against VK, a tap of the input resistance 18.2 kOhm (k = 0.073 of R)
 from the summing node, not against the amplifier's reference input. Every delay at a reversal (the
 comparator, the switch drive, the settling of the summing node and the ping-pong swap) lengthens each half
 period by twice its value and bends the transfer curve by about 0.0047% of full scale per ns. VK sits
