@@ -13,12 +13,12 @@ REN vdd en 1k
 VCT ctrl 0 0.05
 XSH sp sn 0 ctrl shunt_model
 
-* typical code 21 (010101) from logic-level drivers, the code that the trimmed bench finds at tt
+* typical code 23 (010111) from logic-level drivers, near the code that the trimmed bench finds at tt
 VT5 t5s 0 0
 VT4 t4s 0 pwl(0 0 10u {vdd})
 VT3 t3s 0 0
 VT2 t2s 0 pwl(0 0 10u {vdd})
-VT1 t1s 0 0
+VT1 t1s 0 pwl(0 0 10u {vdd})
 VT0 t0s 0 pwl(0 0 10u {vdd})
 VCS css 0 0
 RT5 t5s t5 1k
