@@ -215,8 +215,10 @@ echo "pulse_width_us = $&width"
 
 DELAY_MEASURES = """
 let excess = v(xdut.out) - v(xdut.vk) - v(xdut.t500)
-meas tran tcross when excess=0 rise=4
-meas tran tgate when v(xdut.xin.p1s)={half} rise=1 from=$&tcross
+meas tran tgate when v(xdut.xin.p1s)={half} rise=3
+* Take the last crossing before the gate edge, since the reversal itself steps OUT - VK back
+* across the tap once more.
+meas tran tcross when excess=0 rise=last to=$&tgate
 let delay = (tgate - tcross)*1e9
 echo "delay_ns = $&delay"
 """

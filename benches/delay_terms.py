@@ -26,7 +26,7 @@ def first_after(times, start):
 
 def integral(time, values, start, stop):
     keep = (time >= start) & (time <= stop)
-    return np.trapz(values[keep], time[keep])
+    return np.trapezoid(values[keep], time[keep])
 
 
 def main():
@@ -48,13 +48,18 @@ def main():
     out, vk, vp, s = wave["v(xdut.out)"], wave["v(xdut.vk)"], wave["v(xdut.vp)"], wave["v(xdut.s)"]
     slope, p1s, p2s = wave["v(slope)"], wave["v(xdut.xin.p1s)"], wave["v(xdut.xin.p2s)"]
 
-    # decisions at the upper tap, from the fourth on
-    crossing_high = crossings(time, out - vk - wave["v(xdut.t500)"], 0.0, +1)[3:9]
+    # decisions at the upper tap, each from the last crossing before its gate edge, since the
+    # reversal steps OUT - VK back across the tap once more
+    gates = crossings(time, p1s, half, +1)[2:8]
+    excess_up = crossings(time, out - vk - wave["v(xdut.t500)"], 0.0, +1)
     decision, drive, gap, settling = [], [], [], []
-    for start in crossing_high:
+    for rising in gates:
+        earlier = excess_up[excess_up < rising]
+        if not len(earlier):
+            raise converter.BenchError("no tap crossing before the gate edge at %.3g s" % rising)
+        start = earlier[-1]
         edge = first_after(crossings(time, slope, half, -1), start)
-        falling = first_after(crossings(time, p2s, half, -1), edge)
-        rising = first_after(crossings(time, p1s, half, +1), edge)
+        falling = first_after(crossings(time, p2s, half, -1), start)
         decision.append(edge - start)
         drive.append(rising - edge)
         gap.append(rising - falling)
