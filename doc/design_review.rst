@@ -96,8 +96,13 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
      - The window comparator compares OUT against VK, a tap of the input resistance at k·R from S, so
        each half period shortens by 2·k·R·C. The S-side section is rppd units with spare tap points.
      - ``trimmed`` (``effective_delay_ns``, row ``effective_delay`` at 40 ns, every corner).
-       ``delay_terms`` (``make delay-terms``, outside CI) breaks the delay into the comparator, the
-       switch drive, the gap between the phases, the settling of S and the swap.
+       ``delay_terms`` (``make delay-terms``, outside CI) breaks the delay into its terms. Its run at
+       the typical corner (code 24, k = 0.089, extracted core) read 59 ns for the comparator, 6 ns for
+       the switch drive (which holds a 6 ns gap between the phases), 35 ns for the settling of S and
+       45 ns at the swap, where the trimmed bench's two rates at the same corner and k gave a td of
+       94 ns. The terms as read add up to more than td, and the difference is not resolved. With that
+       k the residual was -15, +27 and -66 ns at the typical, slow and fast corners, so k was set to
+       0.073 from the mean of the slow and fast delays.
    * - R10
      - Whole-circuit runs at the slow and fast corners stopped with 'timestep too small', naming vref or
        the bias's cascode gate.

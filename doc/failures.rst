@@ -202,3 +202,10 @@ Comparator Q crawling through the first inverter
    ``comparators_chatter``). The handover's fourth stage carries only about 12 nA. A 5 nA keeper there
    raised its hysteresis to 12.2 mV at the slow corner, so its first inverter became a Schmitt trigger
    instead (hysteresis 5.6, 7.9 and 5.0 mV at the typical, slow and fast corners).
+
+Reversal delay measured from the wrong crossing
+   The trimmed bench printed a reversal delay of about 20 us at every corner. At each top reversal
+   OUT - VK crosses its tap twice: once on the ramp, and once more just after the switches move, because
+   the reversal steps VK and VP. The measure counted the fourth crossing, which was the second one of a
+   reversal, and then waited for the next gate edge. It now takes the third gate edge and the last
+   crossing before it, and the delay terms bench does the same.
