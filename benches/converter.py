@@ -254,6 +254,15 @@ def progress(text):
     print("# " + text, file=sys.stderr, flush=True)
 
 
+def run(main):
+    """Run a command bench, exiting non-zero with the reason when a simulation fails."""
+    try:
+        main()
+    except BenchError as error:
+        progress("error: %s" % error)
+        raise SystemExit(1)
+
+
 # Reversal delay on the blocks
 
 BLOCK_DELAY_DECK = """

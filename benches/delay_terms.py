@@ -93,8 +93,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except converter.BenchError as error:
-        converter.progress("error: %s" % error)
-        raise SystemExit(1)
+    converter.run(main)

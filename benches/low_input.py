@@ -1,26 +1,29 @@
-"""Converter at 2.5 mV over two full periods."""
+"""Converter at a low input, by default 2.5 mV over two full periods."""
+
+import argparse
 
 import converter
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--input-mv", type=float, default=2.5)
+    parser.add_argument("--pulses", type=int, default=4, help="pulse intervals, two to a period")
+    options = parser.parse_args()
     env = converter.environment()
 
     # search the code as the trimmed bench does
     code = converter.search_code(env)["code"]
 
-    # run two full periods after the second pulse
-    converter.progress("running the whole circuit at 2.5 mV at code %d" % code)
+    # run whole periods after the second pulse
+    converter.progress("running the whole circuit at %g mV at code %d" % (options.input_mv, code))
     runs = converter.run_parallel(env, {
-        "low_input": converter.converter_deck(env, code, 2.5, cal=False, first=2, pulses=4),
+        "low_input": converter.converter_deck(env, code, options.input_mv, cal=False, first=2,
+                                              pulses=options.pulses),
     })
     converter.report("code", code)
     converter.report("pulse_khz", converter.need(runs["low_input"], "pulse_khz", "low_input"))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except converter.BenchError as error:
-        converter.progress("error: %s" % error)
-        raise SystemExit(1)
+    converter.run(main)

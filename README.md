@@ -107,7 +107,7 @@ is a ratio of like resistors, and R·C is trimmed to a constant, so k·R·C is t
 | `cells/` | One block a file, hand-written SPICE on sg13_lv devices and the kit's passives, `fount_tally.spice` the top |
 | `layout/` | `integrator_core.py`, the klayout.db script that draws integrator_core (`make layout`), and the script that renders its picture (`make layout-png`) |
 | `logic/` | `calibration.sv` and its d_cosim wrapper, built with Verilator through ngspice's `vlnggen` |
-| `benches/` | ngspice decks and the command benches (`trimmed.py`, `low_input.py`, `one_millivolt.py`, `delay_terms.py`) |
+| `benches/` | ngspice decks and the command benches (`trimmed.py`, `low_input.py`, `delay_terms.py`) |
 | `measure/` | Pulse-rate, first-valid-pulse and INL measurement, with tests in `tests/` |
 | `signoff/` | The models configuration (`fount_tally.toml`), the drawn core's analog configuration (`integrator_core.toml`), the locked limits and the pending list |
 | `sweeps/` | Runs too long for CI: the crossings of the ranges (`make crossings`), 1 mV at the fast corner (`make one-millivolt`) and the delay terms (`make delay-terms`) |
