@@ -305,8 +305,11 @@ def block_delay(env):
 
 
 def trial_rate(env, code, name):
-    """Full-scale rate of the whole circuit at one code, over one whole period."""
-    figures = run_parallel(env, {name: converter_deck(env, code, FULL_SCALE_MV, cal=False, first=2, pulses=2)})
+    """Full-scale rate of the whole circuit at one code, over two whole periods after start-up.
+
+    The second pulse can still come from the supply ramp, so the count starts at the third.
+    """
+    figures = run_parallel(env, {name: converter_deck(env, code, FULL_SCALE_MV, cal=False, first=3, pulses=4)})
     return need(figures[name], "pulse_khz", name)
 
 
