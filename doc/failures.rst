@@ -209,3 +209,18 @@ Reversal delay measured from the wrong crossing
    the reversal steps VK and VP. The measure counted the fourth crossing, which was the second one of a
    reversal, and then waited for the next gate edge. It now takes the third gate edge and the last
    crossing before it, and the delay terms bench does the same.
+
+Trial runs counted a start-up pulse
+   Shortened to one period after the second pulse, the code search's trial runs measured 91.2 kHz at
+   code 27 at the typical corner, where the run from the third pulse gave 96.8 kHz, and picked code 16.
+   The second pulse comes from the end of the supply ramp, not from a reversal. The trials now count
+   from the third pulse over two whole periods.
+
+Timestep too small inside the window comparator's keeper
+   With the 20 ns step limit and the comparators that snap at Q, the sign-off run still stopped with
+   'timestep too small' in the supply-range deck at the slow corner (54.2 us of the 1.08 V run) and at
+   the typical corner (130.3 us), and in the slow corner's second trial run (code 3, 15.5 us). Saving
+   every node up to the slow supply-range stop showed the window comparator's Q rising through the
+   first inverter while S1 fell and the keeper turned over, on steps of 0.5 to 0.9 ns, so the step limit
+   was not what failed. The loop of Q, the first inverter and the keeper is not resolved, and those runs
+   give no figure.
