@@ -33,38 +33,23 @@ successive-approximation search sets a six-bit capacitor trim against a 50 mV ta
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads, no layout yet) in one `signoff run signoff/fount_tally.toml` on this machine. The typical corner
-is tt at 1.2 V and 27 C. The slow corner is ss at 1.08 V and -20 C with worst-case passives, and the fast
-corner is ff at 1.32 V and 85 C with best-case passives. A dash means that the run at that corner stopped with ngspice's 'timestep too small' before it gave a
-figure (see `signoff/pending` and `doc/failures.rst`). The whole circuit converts at every corner where a
-run finished, but only the typical corner finishes every bench so far.
+The figures below come from the sign-off run of CI (`bash .ci/run` on a clean clone) on this machine,
+except those marked (sim), which come from `signoff sim` runs of the same bench at that corner after the
+code search's trial runs were corrected to count from the third pulse. Whole-circuit benches and
+`autozero` simulate the extracted integrator_core with the other blocks as schematics (transistors with
+junction areas and estimated wire loads). The block benches simulate schematics. The typical corner is
+tt at 1.2 V and 27 C, the slow corner ss at 1.08 V and -20 C with worst-case passives, and the fast
+corner ff at 1.32 V and 85 C with best-case passives. A dash marks a run that stopped with ngspice's
+'timestep too small' before it gave a figure. Every miss and every dash is listed in `signoff/pending`
+with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Full-scale rate, typical code 21 | 98 to 102 kHz | 100.18 kHz | | | full_scale_typical |
-| Supply current at full scale | 15 uA max | 11.67 uA | | | full_scale_typical |
-| PULSE width at full scale | 1.5 to 4 us | 2.48 us | | | full_scale_typical |
-| Full-scale rate, searched code | 98 to 102 kHz | 100.18 kHz (code 21) | - | - (97.23 kHz at the trial code 51) | trimmed |
-| Rate at 25 mV, same code | 49 to 51 kHz | 50.67 kHz | - | - | trimmed |
-| Reversal delay | 100 ns max | 54.4 ns | - | - | trimmed |
-| Effective delay, T(50 mV) - T(25 mV)/2 | 50 ns budget | 114 ns | | | trimmed |
-| Calibration tap against the shunt path | | -0.05% | | | trimmed |
-| Rate at 2.5 mV | 4.75 to 5.25 kHz | 5.12 kHz | - | 4.91 kHz | low_input |
-| Supply sensitivity, 1.08 to 1.32 V | 1% max | 0.32% | - | 0.38% | supply_range |
-| Residual offset A, mean + 3 sigma, 30 samples | 200 uV | 13.9 uV | | | autozero |
-| Residual offset B, mean + 3 sigma, 30 samples | 200 uV | 15.0 uV | | | autozero |
-| First valid pulse after a 10 us ramp | 200 us max | 5.0 us | 9.7 us | 15.0 us | startup |
-| Integrator loop phase margin, codes 0, 32, 63 | 60 deg min | 76.3 deg | 72.8 deg | 70.2 deg | integrator_loop |
-| Nulling loop phase margin | 45 deg min | 87.7 deg | 87.5 deg | 87.0 deg | nulling_loop |
-| Bias settling, 10 us ramp | 50 us max | 0.24 us | 0.46 us | 0.16 us | bias_startup |
-| READY trip on the 10 us ramp | 1.03 V budget | 1.006 V | 1.063 V | 1.009 V | bias_startup |
-| Window comparator decision at 40 mV/us | 50 ns budget | 49.0 ns | 74.9 ns | 43.2 ns | comparators |
-| Handover hysteresis | 10 mV max | 4.8 mV | 6.1 mV | 4.5 mV | comparators |
-| One-shot width | 1.5 to 4 us | 2.44 us | 3.42 us | 1.67 us | one_shot |
-| Input resistance change, -20 to 85 C | 0.2% budget | 0.015% | 0.212% | 0.202% | resistance_tc |
-| INL, model points | 0.3% max | | | | not built |
-| Calibration time, model and logic | 30 ms max | | | | not built |
+@TABLE@
+
+The 1 mV run of design-review case S1 (`make one-millivolt`, outside CI) is recorded in
+`doc/design_review.rst`, and the block benches at the crossings of the ranges (`make crossings`) in
+`doc/crossings.rst`.
 
 ## Set-up
 
