@@ -45,7 +45,36 @@ with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-@TABLE@
+| Full-scale rate, typical code 23 | 98 to 102 kHz | 100.28 kHz |  |  | full_scale_typical |
+| Supply current at full scale | 15 uA max | 12.43 uA |  |  | full_scale_typical |
+| PULSE width at full scale, code 23 | 1.5 to 4 us | 2.43 us |  |  | full_scale_typical |
+| Full-scale rate, searched code | 98 to 102 kHz | 100.25 kHz at code 23 (trial, sim) | - | 99.81 kHz at code 50 (trial, sim) | trimmed |
+| Rate at 25 mV, same code | 49 to 51 kHz | 50.16 kHz (sim) | - | 49.68 kHz (sim) | trimmed |
+| Residual delay, T(50 mV) - T(25 mV)/2 | 40 ns, magnitude | about +8 ns (sim) | - | about -46 ns (sim) | trimmed |
+| Calibration tap against the shunt path |  |  | - | -2.44% (sim) | trimmed |
+| Rate at 2.5 mV | 4.75 to 5.25 kHz | @LOWTT@ | - | @LOWFAST@ | low_input |
+| Supply sensitivity, 1.08 to 1.32 V | 1% max | - | - | stopped at the 30-minute run limit | supply_range |
+| Residual offset A, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 13.7 uV |  |  | autozero |
+| Residual offset B, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 12.6 uV |  |  | autozero |
+| First valid pulse after a 10 us ramp | 200 us max | @SUTT@ | @SUSLOW@ | @SUFAST@ | startup |
+| Recovery, time to resume at 2.5 mV, 3 samples | 400 us max |  |  | 423.8 and 319.5 us, the third stopped at the run limit | recovery |
+| Integrator loop phase margin, codes 0, 32, 63 | 60 deg min | 74.1 deg | 73.4 deg | 66.9 deg | integrator_loop |
+| Nulling loop phase margin | 45 deg min | 88.4 deg | 88.1 deg | 87.8 deg | nulling_loop |
+| Bias settling, 10 us and 1 ms ramps | 50 us max | 0.24, 0 us | 0.46, 0 us | 0.16, 0 us | bias_startup |
+| READY trip on the 10 us ramp | 1.03 V budget | 1.006 V | 1.063 V | 1.009 V | bias_startup |
+| Window comparator decision at 40 mV/us | 50 ns budget | 65.6 ns | 76.6 ns | 56.3 ns | comparators |
+| Window trips, high and low | 10 mV | 2.4, -0.6 mV | 1.5, 2.4 mV | 1.5, 0.6 mV | comparators |
+| Handover trip and hysteresis | 10 mV, 0 to 10 mV | 0.5, 5.6 mV | 0.3, 7.9 mV | 0.5, 5.0 mV | comparators |
+| Extra SLOPE edges with VK stepped back 9 mV | 0 | 0 | 0 | 0 | comparators_chatter |
+| Window width error at 50 mV | 0.8 mV | 0.08 mV | -0.06 mV | -0.64 mV | comparators_match |
+| Window width error, 3 sigma of 30 samples | 0.8 mV | 3.47 mV |  |  | comparators_match |
+| Handover trip over 30 samples | 10 mV | -34.9 to +43.7 mV, 4 without a trip |  |  | comparators_handover |
+| One-shot width | 1.5 to 4 us | 2.44 us | 3.42 us | 1.67 us | one_shot |
+| Watchdog period | 1.2 to 4 ms | 2.32 ms | 3.38 ms | 1.42 ms | watchdog |
+| Input resistance change, -20 to 85 C | 0.2% budget | 0.009% | 0.192% | 0.191% | resistance_tc |
+| OTA A offset in the drawn core, no mismatch | 20 uV | -4.80 uV | -3.86 uV | -6.39 uV | core_offset (integrator_core.toml) |
+| INL, model points | 0.3% max |  |  |  | model not built |
+| Calibration time, model and logic | 30 ms max |  |  |  | model not built |
 
 The 1 mV run of design-review case S1 (`make one-millivolt`, outside CI) is recorded in
 `doc/design_review.rst`, and the block benches at the crossings of the ranges (`make crossings`) in
