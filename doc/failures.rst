@@ -229,7 +229,7 @@ Low inputs at the fast corner
    At the fast corner (code 50, extracted core) the 1 mV run (``make one-millivolt``) gave 1.590 kHz
    against 2 kHz, with half periods of about 630 us against 500 us, and the 2.5 mV run of
    ``low_input`` gave its second pulse only at 577 us and fewer than six pulses in 1.41 ms, where the
-   first circuit gave 4.91 kHz. A constant error of this size would take about 0.45 mV of offset at the
-   input or nearly 2 nA into the summing node at 85 C, while the autozero bench shows offsets of a few
-   microvolts. The cause is not found yet. The comparators, the compensation tap and the drawn core all
+   first circuit gave 4.91 kHz. Errors of this size are far beyond the few microvolts of offset that the
+   autozero bench shows, so something other than the stored null slows the low ramps. The cause is not
+   found yet. The comparators, the compensation tap and the drawn core all
    changed since the first circuit, and the runs that would separate them were not made.
