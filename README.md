@@ -84,10 +84,11 @@ The 1 mV run of design-review case S1 (`make one-millivolt`, outside CI) is reco
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification. Only
 `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means that every failure is listed in
-`signoff/pending`. It also needs ngspice 45 with Verilator (for d_cosim), Python 3 with NumPy and pytest,
-and the IHP SG13G2 PDK under `$PDK_ROOT`.
+`signoff/pending`. It also needs ngspice 45 with Verilator (for d_cosim), KLayout (to draw integrator_core and run the
+kit's DRC deck), Magic and Netgen (for extraction and LVS), Python 3 with NumPy and pytest, and the IHP
+SG13G2 PDK under `$PDK_ROOT`.
 
-Run the typical full-scale simulation (it builds the logic first):
+Run the typical full-scale simulation (it builds the logic and the drawn core first):
 
     make sim
 
@@ -95,8 +96,10 @@ Run the tests:
 
     make test
 
-`bash .ci/run` installs what is missing, builds the logic from source, runs `signoff run` on each
-configuration in `signoff/`, prints `signoff/pending` and runs the tests.
+`bash .ci/run` installs what is missing, builds the logic and the layout from source, runs `signoff run`
+on each configuration in `signoff/` (the models configuration and the drawn core's analog
+configuration), prints `signoff/pending` and runs the tests. The whole-circuit benches dominate its time
+and take over an hour on eight cores.
 
 ## Departures from the specification
 
