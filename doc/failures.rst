@@ -233,3 +233,11 @@ Low inputs at the fast corner
    autozero bench shows, so something other than the stored null slows the low ramps. The cause is not
    found yet. The comparators, the compensation tap and the drawn core all
    changed since the first circuit, and the runs that would separate them were not made.
+
+Planted fault on the drawn OTA
+   The planted fault that moved the OTA's compensation resistor to the output device's gate patched
+   cells/ota.spice. Once integrator_core was drawn, the benches simulate its extraction, so the patched
+   schematic no longer reached the integrator loop (74.1 degrees with and without it at the typical
+   corner), and the patch no longer applied once the wire loads left that file. The circuit fault now
+   draws the one-shot's timing capacitor at a quarter of its area (0.87 us at the typical corner),
+   caught by the one-shot width row.

@@ -52,7 +52,7 @@ with its reason.
 | Rate at 25 mV, same code | 49 to 51 kHz | 50.16 kHz (sim) | - | 49.68 kHz (sim) | trimmed |
 | Residual delay, T(50 mV) - T(25 mV)/2 | 40 ns, magnitude | about +8 ns (sim) | - | about -46 ns (sim) | trimmed |
 | Calibration tap against the shunt path |  |  | - | -2.44% (sim) | trimmed |
-| Rate at 2.5 mV | 4.75 to 5.25 kHz | @LOWTT@ | - | @LOWFAST@ | low_input |
+| Rate at 2.5 mV | 4.75 to 5.25 kHz | 5.02 kHz at code 23 (sim) | - | under 4.75 kHz, fewer than six pulses in 1.41 ms (sim) | low_input |
 | Supply sensitivity, 1.08 to 1.32 V | 1% max | - | - | stopped at the 30-minute run limit | supply_range |
 | Residual offset A, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 13.7 uV |  |  | autozero |
 | Residual offset B, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 12.6 uV |  |  | autozero |
