@@ -39,8 +39,8 @@ code search's trial runs were corrected to count from the third pulse. Whole-cir
 `autozero` simulate the extracted integrator_core with the other blocks as schematics (transistors with
 junction areas and estimated wire loads). The block benches simulate schematics. The typical corner is
 tt at 1.2 V and 27 C, the slow corner ss at 1.08 V and -20 C with worst-case passives, and the fast
-corner ff at 1.32 V and 85 C with best-case passives. A dash marks a run that stopped with ngspice's
-'timestep too small' before it gave a figure. Every miss and every dash is listed in `signoff/pending`
+corner ff at 1.32 V and 85 C with best-case passives. A dash marks a run that stopped (with ngspice's
+'timestep too small', or at a run-time limit) before it gave a figure. Every miss and every dash is listed in `signoff/pending`
 with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
