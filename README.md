@@ -56,7 +56,7 @@ with its reason.
 | Supply sensitivity, 1.08 to 1.32 V | 1% max | - | - | stopped at the 30-minute run limit | supply_range |
 | Residual offset A, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 13.7 uV |  |  | autozero |
 | Residual offset B, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 12.6 uV |  |  | autozero |
-| First valid pulse after a 10 us ramp | 200 us max | - | - | - | startup |
+| First valid pulse after a 10 us ramp (CAL_SEL at 265.5, 267.5, 265.5 us) | 200 us max | 22.3 us (sim) | 31.7 us (sim) | 15.2 us (sim) | startup |
 | Recovery, time to resume at 2.5 mV, 3 samples | 400 us max |  |  | 423.8 and 319.5 us, the third stopped at the run limit | recovery |
 | Integrator loop phase margin, codes 0, 32, 63 | 60 deg min | 74.1 deg | 73.4 deg | 66.9 deg | integrator_loop |
 | Nulling loop phase margin | 45 deg min | 88.4 deg | 88.1 deg | 87.8 deg | nulling_loop |
