@@ -235,8 +235,10 @@ Timestep too small inside the window comparator's keeper
    1e15 in the whole-circuit decks, ``signoff sim`` gave supply_range at the typical corner 0.256%
    (met, where the run had stopped at 130.3 us), and the slow supply_range runs went through 135 us
    without a stop, although the 1.08 V run gave fewer than twelve pulses in that window (84.0 kHz at
-   1.32 V). The slow second trial then stopped again at 34.5 us, so the option moves the stops but does
-   not remove them. It is not yet in the benches of the sign-off, which has not been run with it.
+   1.32 V). The slow second trial then stopped again at 34.5 us, and of the three fast recovery samples
+   two ran to the end (resume after 424.1 and 146.2 us, where the first found no watchdog swap to
+   measure) and the third stopped at 6.80 ms after resuming at 538.5 us. The option moves the stops
+   but does not remove them. It is not yet in the benches of the sign-off, which has not been run with it.
 
 Low inputs at the fast corner
    At the fast corner (code 50, extracted core) the 1 mV run (``make one-millivolt``) gave 1.590 kHz
