@@ -227,8 +227,8 @@ Timestep too small inside the window comparator's keeper
 
    The slow second trial, rebuilt as a plain deck with every node saved, stops at the same 15.5 us
    while OUT still rests at 1 mV, below VL, and the comparator turns over for the first time (Q at
-   0.53 V, S1 rising through 0.41 V). The step fell from 20 ns to 2.5e-20 s at one time point, so
-   Newton failed at that state rather than the step being too long. The same deck ran past 16 us
+   0.53 V, S1 rising through 0.41 V). After 20 ns steps the run gave up at one time point with a step
+   of 2.5e-20 s, which points to an iteration that fails at that state rather than a step too long. The same deck ran past 16 us
    with the trapezoidal method, without the two keeper devices, or with the solver option rshunt at
    1e12, 1e14 or 1e15 (1 fS from every node to ground, which moves a 1 pF storage capacitor by about
    1 uV over 2 ms). A higher Newton limit (itl4 = 100) or gmin at 1e-15 did not help. With rshunt at
@@ -249,12 +249,16 @@ Low inputs at the fast corner
    found yet. The comparators, the compensation tap and the drawn core all
    changed since the first circuit, and the runs that would separate them were not made.
 
-   A likely cause was found at the operating point. In shunt mode the calibration switch that brings
-   the 50 mV tap onto node M of R (4 um by 0.3 um, gate low) sees about 50 mV across it, and at ff and
-   85 C it leaks 12.8 nA (0.26 nA at tt and 27 C). About 18% of that current (45.8 kOhm of Rc against
+   A candidate cause was found from the operating point of that switch alone. In shunt mode the
+   calibration switch that brings the 50 mV tap onto node M of R (4 um by 0.3 um, gate low) sees about
+   50 mV across it, and with 50 mV from drain to source at ff and 85 C it leaks 12.8 nA (0.26 nA at tt
+   and 27 C). About 18% of that current (45.8 kOhm of Rc against
    the 204 kOhm after M) reaches S, which gives about 2.3 nA, close to the 1.8 nA that the 1 mV rate
    asks for. A constant current into S adds to one ramp and subtracts from the other, and the rate then
-   falls by the square of its ratio to the input current, so it matters only at low inputs. The fix is
+   falls by the square of its ratio to the input current, so it matters only at low inputs. Such a
+   leak would make the two half periods of the 1 mV run differ by a factor of about three. The 630 us
+   on record is what the rate gives for a half period on average, and the two half periods were not
+   measured apart, so a run that measures them is the test of this cause. The fix is
    to keep 50 mV off that switch in shunt mode, for example with a second switch in series whose middle
    node is held near M. It has not been built or simulated yet. A middle node tied to ground would
    leave a leak that scales with the input and grows with temperature, which the drift budget would
