@@ -31,8 +31,9 @@ CPL pulse 0 100f
 
 .options method=gear reltol=1e-4 chgtol=3e-16
 * Limit the step to 20 ns, since 100 ns steps across a comparator edge stopped runs with
-* "timestep too small" at random edges.
-.tran 100n 135u 0 20n
+* "timestep too small" at random edges. The fixed code runs near 84 kHz at the slow corner, so the
+* fourth to twelfth pulses need about 140 us.
+.tran 100n 170u 0 20n
 .control
 save v(pulse)
 
