@@ -240,6 +240,19 @@ Timestep too small inside the window comparator's keeper
    measure) and the third stopped at 6.80 ms after resuming at 538.5 us. The option moves the stops
    but does not remove them. It is not yet in the benches of the sign-off, which has not been run with it.
 
+   Three changes of the window comparator were then tried on the slow supply-range deck, rebuilt from
+   ``signoff sim supply_range --corner slow`` with the extracted core: 5 fF of wire load on the keeper's
+   source nodes QP and QN, 5 fF on S1, and keeper switches 0.5 um long in place of 0.13 um. Each ran
+   past the old stop at 54.2 us. The first stopped at 104.6 us of the 1.08 V run and the third at
+   34.7 us of the 1.32 V run. The second ran both supply runs to the end at the slow corner (83.78 and
+   83.98 kHz, 0.237%), but at the typical corner its 1.32 V run stopped at 133.1 us. Every change so
+   far moves the stop to another edge, so none is in the circuit.
+
+Supply-range window too short at the slow corner
+   The supply-range deck counts from the fourth to the twelfth pulse at a fixed code, which runs near
+   84 kHz at the slow corner, so the twelfth pulse came at 137.7 us, after the deck's 135 us end. The
+   deck now runs for 170 us.
+
 Low inputs at the fast corner
    At the fast corner (code 50, extracted core) the 1 mV run (``make one-millivolt``) gave 1.590 kHz
    against 2 kHz, with half periods of about 630 us against 500 us, and the 2.5 mV run of
