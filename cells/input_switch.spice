@@ -19,7 +19,12 @@ XMS3 SN P2S A VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ;
 XMS4 SP P2S VP VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; SP onto VP
 
 * calibration path: the tap enters after Rc, ground enters through Rc
-XMC1 T50 P1C M VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; tap into R after Rc, its own 45.8 kOhm stands in for Rc
+* Enter M through a series pair whose middle node X sits on A in shunt mode. One off switch with
+* the 50 mV tap across it leaks about 12 nA into M at ff and 85 C, and 18% of that reaches S as a
+* constant current that slows low inputs. With X on A the M side sees only 0.18 Vs.
+XMC1A T50 P1C X VSS sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; half of the pair, which matches XMS1's 0.27 kOhm at tt
+XMC1B X P1C M VSS sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; half of the pair, minimum length for the least leak into M
+XMC1H X CAL_N A VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, carries only the tap side's leak into A
 XMC2 VSS P1C VP VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; ground onto VP
 XMC3 VSS P2C A VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; ground into R through Rc
 XMC4 T50 P2C VP VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; tap onto VP
@@ -52,6 +57,7 @@ XRK1 K1 S VSS rppd w=0.5u l=4.85u ; 2.6 kOhm unit
 * wire loads
 XW1 A VSS cparasitic c=4f
 XW2 M VSS cparasitic c=4f
+XW6 X VSS cparasitic c=2f
 XW3 VP VSS cparasitic c=10f
 XW4 S VSS cparasitic c=6f
 XW5 VK VSS cparasitic c=4f
