@@ -262,20 +262,33 @@ Low inputs at the fast corner
    found yet. The comparators, the compensation tap and the drawn core all
    changed since the first circuit, and the runs that would separate them were not made.
 
-   A candidate cause was found from the operating point of that switch alone. In shunt mode the
-   calibration switch that brings the 50 mV tap onto node M of R (4 um by 0.3 um, gate low) sees about
-   50 mV across it, and with 50 mV from drain to source at ff and 85 C it leaks 12.8 nA (0.26 nA at tt
-   and 27 C). About 18% of that current (45.8 kOhm of Rc against
-   the 204 kOhm after M) reaches S, which gives about 2.3 nA, close to the 1.8 nA that the 1 mV rate
-   asks for. A constant current into S adds to one ramp and subtracts from the other, and the rate then
-   falls by the square of its ratio to the input current, so it matters only at low inputs. Such a
-   leak would make the two half periods of the 1 mV run differ by a factor of about three. The 630 us
-   on record is what the rate gives for a half period on average, and the two half periods were not
-   measured apart, so a run that measures them is the test of this cause. The fix is
-   to keep 50 mV off that switch in shunt mode, for example with a second switch in series whose middle
-   node is held near M. It has not been built or simulated yet. A middle node tied to ground would
-   leave a leak that scales with the input and grows with temperature, which the drift budget would
-   not absorb.
+   The cause is the calibration switch that brings the 50 mV tap onto node M of R. In shunt mode it
+   had about 48 mV across it and leaked 11.9 nA at ff and 85 C (0.24 nA at tt and 27 C), and about 18%
+   of that (45.8 kOhm of Rc against the 204 kOhm after M) reached S as a constant current, which adds
+   to one ramp and subtracts from the other. Whole-circuit runs at the fast corner (code 50, extracted
+   core, plain decks built as the command benches build theirs) measured the half periods apart. At
+   2.5 mV they alternated between 166 and 251 us (4.79 kHz), a ratio that implies 2.04 nA into S. With
+   the switch's drain tied to M they were 198 and 200 us (5.03 kHz).
+
+   The switch is now a series pair of 5 um by 0.13 um devices whose middle node is held on A in shunt
+   mode, so the M-side device sees only 0.18 of the input voltage, which gives a small gain term and no
+   constant current. At ff and 85 C the leak per square of an off device fell about 19 times from
+   0.3 um to 0.13 um of length, and 0.5 um leaked more than 0.3 um. The pair matches the shunt switch's
+   on-resistance (277 against 273 Ohm at tt). The same fast runs then gave half periods of 198 and
+   200 us at 2.5 mV (5.04 kHz) and of 489 and 465 us at 1 mV (2.10 kHz), and ``signoff sim low_input``
+   at the typical corner still gave 5.02 kHz. The 1.05 to 1 asymmetry left at 1 mV is not explained.
+
+   In calibration phase 1 the two shunt switches on A leak about 11.6 nA each out of A at ff and 85 C,
+   with A near 41 mV and both shunt terminals at 0 V. About 18% would reach S, roughly 1% of the
+   calibration current in that phase. No whole-circuit run has measured its effect on the trim.
+
+PULSE misses falling SLOPE edges at the fast corner
+   In the whole-circuit runs at 2.5 mV at the fast corner the one-shot gave no pulse for some falling
+   edges of SLOPE (two of seven in one run, at 131.5 and 1322.9 us), although SLOPE switched in under
+   1 ns. With too few pulses the low_input bench's measure finds no twelfth edge and gives no figure.
+   The one-shot alone at the fast corner fires on both edges, with an edge pulse of 1.4 to 1.8 ns
+   against a timing capacitor of about 170 fF to discharge, so its margin looks thin. The cause is not
+   found yet, and no fix is built.
 
 Planted fault on the drawn OTA
    The planted fault that moved the OTA's compensation resistor to the output device's gate patched
