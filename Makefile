@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all logic layout layout-png sim test signoff crossings one-millivolt delay-terms clean
+.PHONY: all logic layout layout-png sim test signoff crossings one-millivolt delay-terms logic-reset logic-flow clean
 
 all: logic layout
 
@@ -46,6 +46,14 @@ one-millivolt: logic layout
 # Break the delay at each reversal into its terms (outside CI), CORNER=tt by default
 delay-terms: logic layout
 	$(SIGNOFF) sim sweeps/long.toml delay_terms --corner $(or $(CORNER),tt)
+
+# Run the calibration logic's reset test in Icarus
+logic-reset:
+	bash benches/logic_reset.sh
+
+# Take the calibration logic through the stock flow into build/logic_flow
+logic-flow:
+	bash benches/logic_flow.sh
 
 clean:
 	rm -rf build
