@@ -7,9 +7,11 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all logic layout layout-png sim test signoff crossings one-millivolt delay-terms clean
+OPENVAF ?= openvaf
 
-all: logic layout
+.PHONY: all logic layout model layout-png sim test signoff crossings one-millivolt delay-terms clean
+
+all: logic layout model
 
 # Draw integrator_core: build/layout/integrator_core.gds, which is never committed
 layout:
@@ -19,12 +21,17 @@ layout:
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/integrator_core_png.py
 
+# Compile the Verilog-A model for ngspice: build/model/fount_tally.osdi
+model:
+	mkdir -p build/model
+	$(OPENVAF) model/fount_tally.va -o build/model/fount_tally.osdi
+
 # Build the calibration logic for d_cosim
 logic:
 	$(MAKE) -C logic
 
 # Run the typical full-scale simulation
-sim: logic layout
+sim: logic layout model
 	$(SIGNOFF) sim $(CONFIG) full_scale_typical --corner tt
 
 # Run the measurement tests
@@ -32,7 +39,7 @@ test:
 	$(PYTHON) -m pytest -v tests
 
 # Run the whole sign-off
-signoff: logic layout
+signoff: logic layout model
 	$(SIGNOFF) run $(CONFIG)
 
 # Run the block benches at the crossings of the ranges (outside CI)
