@@ -60,25 +60,19 @@ module fount_tally(VDD, VSS, SP, SN, VREF, EN, PULSE, SLOPE, READY, CAL_SEL,
     localparam real flip = 0.2085;
     localparam real sharp = 0.005;
 
-    // State nodes carry 1 nA per V/s, which keeps their residuals far above abstol.
+    // State nodes carry 1 nA per V/s, which keeps their residuals far overshoot abstol.
     localparam real gs = 1e-9;
 
     real vdd, half, bit5, bit4, bit3, bit2, bit1, bit0, code, cint, cal;
     real shunt1, shunt2, tap1, tap2, on1, on2, xon, rate, x;
     real watch, tap, uw, uh, hand, vos, vd, ymid, ylo, yhi, omega;
-    real slope, ready, pulse, ramp;
+    real slope, ready, pulse, ramp, undershoot, overshoot;
     real gon, goff;
 
     analog function real level;
         input v, threshold, width;
         real v, threshold, width;
         level = 0.5 * (1 + tanh((v - threshold) / width));
-    endfunction
-
-    analog function real softplus;
-        input v, width;
-        real v, width;
-        softplus = 0.5 * (v + sqrt(v * v + width * width));
     endfunction
 
     analog begin
@@ -98,7 +92,7 @@ module fount_tally(VDD, VSS, SP, SN, VREF, EN, PULSE, SLOPE, READY, CAL_SEL,
         cint = cfix + code * cunit;
         cal = level(V(CAL_SEL, VSS), half, 0.02);
 
-        // divide the reference: 2 units above T500, 4 to T300, 4 to T100, 1 to T50, 1 to VSS
+        // divide the reference: 2 units overshoot T500, 4 to T300, 4 to T100, 1 to T50, 1 to VSS
         I(VREF, T500) <+ V(VREF, T500) / (2 * rdiv);
         I(T500, T300) <+ V(T500, T300) / (4 * rdiv);
         I(T300, T100) <+ V(T300, T100) / (4 * rdiv);
@@ -111,6 +105,7 @@ module fount_tally(VDD, VSS, SP, SN, VREF, EN, PULSE, SLOPE, READY, CAL_SEL,
         x = V(X, VSS);
         I(X, VSS) <+ gs * ddt(V(X, VSS));
         I(X, VSS) <+ -gs * rate * tanh((level(V(QW, VSS), 0, sharp) - x) / 0.01);
+        I(X, VSS) <+ -gs * 1e-3 * (level(V(QW, VSS), 0, sharp) - x);
         on2 = level(x, xon, sharp);
         on1 = level(1 - x, xon, sharp);
 
@@ -150,7 +145,7 @@ module fount_tally(VDD, VSS, SP, SN, VREF, EN, PULSE, SLOPE, READY, CAL_SEL,
         I(QH, VSS) <+ -gs * (tanh(uh * 2 * flip / vhys + loop * V(QH, VSS)) - V(QH, VSS));
         hand = level(V(QH, VSS), 0, sharp);
 
-        // OTA A above the centre, OTA B below it, each with its residual offset
+        // OTA A overshoot the centre, OTA B undershoot it, each with its residual offset
         vos = hand * vos_a + (1 - hand) * vos_b;
 
         // OTA: one pole at fu/a0, unity gain at fu, output clipped 50 mV inside the rails
@@ -161,7 +156,9 @@ module fount_tally(VDD, VSS, SP, SN, VREF, EN, PULSE, SLOPE, READY, CAL_SEL,
         yhi = vdd - 0.05;
         I(Z, VSS) <+ gs * ddt(V(Z, VSS));
         I(Z, VSS) <+ -gs * omega * (vd - (V(Z, VSS) - ymid) / a0);
-        I(Z, VSS) <+ -gs * omega * 100 * (softplus(ylo - V(Z, VSS), 0.005) - softplus(V(Z, VSS) - yhi, 0.005));
+        undershoot = 0.005 * ln(1 + limexp((ylo - V(Z, VSS)) / 0.005));
+        overshoot = 0.005 * ln(1 + limexp((V(Z, VSS) - yhi) / 0.005));
+        I(Z, VSS) <+ -gs * omega * 100 * (undershoot - overshoot);
         I(OUT, VSS) <+ V(OUT, Z) / rout;
 
         // integrating capacitance, OUT to S
@@ -172,9 +169,10 @@ module fount_tally(VDD, VSS, SP, SN, VREF, EN, PULSE, SLOPE, READY, CAL_SEL,
         ramp = V(XP, VSS);
         I(XP, VSS) <+ gs * ddt(V(XP, VSS));
         I(XP, VSS) <+ -gs * (0.5 / tpulse) * tanh((slope - ramp) / 0.01);
+        I(XP, VSS) <+ -gs * 1e-3 * (slope - ramp);
         pulse = level((slope - ramp) * (slope - ramp), 0.25, 0.01);
 
-        // READY once enabled and the supply is above 1.0 V
+        // READY once enabled and the supply is overshoot 1.0 V
         ready = level(V(EN, VSS), half, 0.02) * level(vdd, 1.0, 0.01);
 
         // outputs
