@@ -135,26 +135,6 @@ def bit_levels(code, vdd):
     return "\n".join("VB%d b%d 0 %g" % (bit, bit, vdd if code >> bit & 1 else 0.0) for bit in range(6))
 
 
-def block_figures(env):
-    """Measure R, the window and C at codes 0 and 63 on the blocks."""
-    vdd = env["vdd"]
-    decks = {
-        "resistance": RESISTANCE_DECK.format(root=ROOT, vdd=vdd),
-        "capacitance_0": CAPACITANCE_DECK.format(bits=bit_levels(0, vdd), vdd=vdd),
-        "capacitance_63": CAPACITANCE_DECK.format(bits=bit_levels(63, vdd), vdd=vdd),
-    }
-    results = run_parallel(env, decks)
-    c0 = need(results["capacitance_0"], "c_farad", "capacitance_0")
-    c63 = need(results["capacitance_63"], "c_farad", "capacitance_63")
-    return {
-        "r_ohm": need(results["resistance"], "r_ohm", "resistance"),
-        "window_v": need(results["resistance"], "window_v", "resistance"),
-        "k_ratio": need(results["resistance"], "k_ratio", "resistance"),
-        "c0_farad": c0,
-        "unit_farad": (c63 - c0) / 63.0,
-    }
-
-
 def capacitance(blocks, code):
     return blocks["c0_farad"] + code * blocks["unit_farad"]
 
@@ -296,52 +276,3 @@ let delay = (tgate - tcross)*1e9
 echo "block_delay_ns = $&delay"
 .endc
 """
-
-
-def block_delay(env):
-    """Tap crossing to the reversal switch gate, on the blocks, at 40 mV/us."""
-    figures = run_deck(env, "block_delay", BLOCK_DELAY_DECK.format(vdd=env["vdd"], half=env["vdd"] / 2))
-    return need(figures, "block_delay_ns", "block_delay") * 1e-9
-
-
-def trial_rate(env, code, name):
-    """Full-scale rate of the whole circuit at one code, over two whole periods after start-up.
-
-    The second pulse can still come from the supply ramp, so the count starts at the third.
-    """
-    figures = run_parallel(env, {name: converter_deck(env, code, FULL_SCALE_MV, cal=False, first=3, pulses=4)})
-    return need(figures[name], "pulse_khz", name)
-
-
-def search_code(env):
-    """Pick the code from the blocks' first-order code and two full-scale trial runs.
-
-    The whole circuit adds delay at each reversal and handover that the block benches do not
-    see, and its period grows faster with C than R*C*dV/Vs at the slow corner. The first trial
-    gives the delay that the run implies, the second runs the code that this delay picks, and
-    the code is then interpolated from the two periods, which are linear in C.
-    """
-    progress("measuring R, C and the window at %s" % env["corner"])
-    blocks = block_figures(env)
-    delay_s = block_delay(env)
-    first = best_code(blocks, delay_s)
-    progress("first-order code %d with a block delay of %.1f ns" % (first, delay_s * 1e9))
-
-    # run the first code once at full scale
-    first_khz = trial_rate(env, first, "trial")
-    ramp_s = blocks["r_ohm"] * capacitance(blocks, first) * blocks["window_v"] / (FULL_SCALE_MV * 1e-3)
-    effective_s = (1e-3 / first_khz - ramp_s) / 2.0 + compensation_s(blocks, first)
-    second = best_code(blocks, effective_s)
-    progress("trial at code %d gave %.3f kHz, so %.1f ns at each reversal and code %d" % (
-        first, first_khz, effective_s * 1e9, second))
-
-    # run the second code and interpolate the period between the two trials
-    code = second
-    if second != first:
-        second_khz = trial_rate(env, second, "second_trial")
-        slope = (1.0 / second_khz - 1.0 / first_khz) / (second - first)
-        estimate = second + (1.0 / TARGET_KHZ - 1.0 / second_khz) / slope if slope > 0 else second
-        code = int(min(max(round(estimate), CODES[0]), CODES[-1]))
-        progress("trial at code %d gave %.3f kHz, so code %d" % (second, second_khz, code))
-    return {"code": code, "first_code": first, "block_delay_s": delay_s, "trial_khz": first_khz,
-            "k_ratio": blocks["k_ratio"], "compensation_s": compensation_s(blocks, code)}

@@ -3,6 +3,7 @@
 import numpy as np
 
 import converter
+import model
 
 NODES = ["v(xdut.out)", "v(xdut.vk)", "v(xdut.vp)", "v(xdut.s)", "v(xdut.t500)", "v(xdut.t100)",
          "v(slope)", "v(xdut.xin.p1s)", "v(xdut.xin.p2s)", "v(xdut.hand)"]
@@ -34,8 +35,8 @@ def main():
     half = env["vdd"] / 2
 
     # search the code as the trimmed bench does
-    search = converter.search_code(env)
-    code = search["code"]
+    parameters = model.measure_parameters(env)
+    code, _ = model.search_code(env, parameters)
 
     # run full scale and write the nodes of every term
     converter.progress("running the whole circuit at 50 mV at code %d with the delay nodes saved" % code)
@@ -89,7 +90,8 @@ def main():
     converter.report("phase_gap_ns", np.mean(gap) * 1e9)
     converter.report("settling_ns", np.mean(settling) * 1e9)
     converter.report("swap_ns", np.mean(swap) * 1e9 if swap else float("nan"))
-    converter.report("compensation_ns", search["compensation_s"] * 1e9)
+    converter.report("compensation_ns", parameters["k"] * parameters["r"]
+                     * (parameters["cfix"] + code * parameters["cunit"]) * 1e9)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import argparse
 
 import converter
+import model
 
 
 def main():
@@ -13,7 +14,7 @@ def main():
     env = converter.environment()
 
     # search the code as the trimmed bench does
-    code = converter.search_code(env)["code"]
+    code, _ = model.search_code(env, model.measure_parameters(env))
 
     # run whole periods after the second pulse
     converter.progress("running the whole circuit at %g mV at code %d" % (options.input_mv, code))

@@ -85,26 +85,40 @@ XMRS out reset park 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 .options method=gear reltol=1e-4 chgtol=3e-16
 .tran 20n 55u 0 20n
 .control
-save v(out) v(s) v(vp) v(vk)
+save v(out) v(s) v(vp) v(vk) v(t300)
 run
-let error = v(vp) - v(s)
+let lag = v(vp) - v(s)
 let drop = v(vk) - v(s)
 meas tran out_down_a find v(out) at=33u
 meas tran out_down_b find v(out) at=39u
-meas tran error_down avg error from=33u to=39u
-meas tran drop_down avg drop from=33u to=39u
 meas tran out_up_a find v(out) at=43u
 meas tran out_up_b find v(out) at=49u
-meas tran error_up avg error from=43u to=49u
+meas tran drop_down avg drop from=33u to=39u
 meas tran drop_up avg drop from=43u to=49u
+meas tran lag_down_1 avg lag from=33u to=35u
+meas tran lag_down_2 avg lag from=37u to=39u
+meas tran lag_up_1 avg lag from=43u to=45u
+meas tran lag_up_2 avg lag from=47u to=49u
+meas tran level_down_1 avg v(out) from=33u to=35u
+meas tran level_down_2 avg v(out) from=37u to=39u
+meas tran level_up_1 avg v(out) from=43u to=45u
+meas tran level_up_2 avg v(out) from=47u to=49u
+meas tran centre avg v(t300) from=33u to=49u
 let slope_down = (out_down_b - out_down_a)/6e-6
 let slope_up = (out_up_b - out_up_a)/6e-6
 echo "slope_down = $&slope_down"
 echo "slope_up = $&slope_up"
-echo "error_down = $&error_down"
-echo "error_up = $&error_up"
 echo "drop_down = $&drop_down"
 echo "drop_up = $&drop_up"
+echo "centre = $&centre"
+echo "lag_down_1 = $&lag_down_1"
+echo "lag_down_2 = $&lag_down_2"
+echo "lag_up_1 = $&lag_up_1"
+echo "lag_up_2 = $&lag_up_2"
+echo "level_down_1 = $&level_down_1"
+echo "level_down_2 = $&level_down_2"
+echo "level_up_1 = $&level_up_1"
+echo "level_up_2 = $&level_up_2"
 .endc
 """
 
@@ -220,14 +234,26 @@ def measure_parameters(env, temp=None, code=None):
         root=converter.ROOT, vdd=vdd, mirrors=load_mirrors(), trim_sources=converter.trim_sources(code, vdd))
     figures = converter.run_parallel(env, {name: body})[name]
     slope_up, slope_down = need(figures, "slope_up", name), need(figures, "slope_down", name)
-    error_up, error_down = need(figures, "error_up", name), need(figures, "error_down", name)
     drop_up, drop_down = need(figures, "drop_up", name), need(figures, "drop_down", name)
-    if not (slope_up > 0 > slope_down) or error_up == error_down:
+    if not slope_up > 0 > slope_down:
         raise BenchError("%s: the ramps did not run both ways (%.3g and %.3g V/s)" % (name, slope_up, slope_down))
 
-    # OUT = A (VP - S + vos) with A = 2 pi fu / s gives VP - S = slope/(2 pi fu) - vos on each ramp
-    omega = (slope_up - slope_down) / (error_up - error_down)
-    vos = slope_up / omega - error_up
+    # fit VP - S = slope/(2 pi fu) + (OUT - centre)/a0 - vos over both ramps
+    centre = need(figures, "centre", name)
+    rows, lags = [], []
+    for ramp, slope in (("up", slope_up), ("down", slope_down)):
+        for part in (1, 2):
+            level = need(figures, "level_%s_%d" % (ramp, part), name)
+            rows.append([slope, level - centre, -1.0])
+            lags.append(need(figures, "lag_%s_%d" % (ramp, part), name))
+    (inverse_omega, inverse_gain, vos), *_ = np.linalg.lstsq(np.array(rows), np.array(lags), rcond=None)
+    if inverse_omega <= 0:
+        raise BenchError("%s: VP - S does not follow the ramp, so no unity-gain frequency" % name)
+    omega = 1.0 / inverse_omega
+
+    # Hold the gain at 100 dB when the fit finds more, since that moves VP - S by under 2 uV
+    # across a ramp, which the run does not resolve.
+    gain = 1.0 / inverse_gain if inverse_gain > 1e-5 else 1e5
     capacitance = 0.5 * (abs(drop_up / slope_up) + abs(drop_down / slope_down)) / (k * r)
     trim_only = c0 + code * unit
 
@@ -243,6 +269,7 @@ def measure_parameters(env, temp=None, code=None):
         "v1": v1,
         "tgap": max(float(np.mean(gaps)), 0.0),
         "fu": omega / (2 * math.pi),
+        "a0": gain,
         "vos_a": vos,
         "vos_b": vos,
     }

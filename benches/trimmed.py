@@ -1,17 +1,23 @@
 """Trimmed converter at 50 and 25 mV and on the calibration tap."""
 
 import converter
+import model
 
 # Calibration window over the nominal 2.5 ms, set in the logic
 WINDOW_RATIO = 2552.0 / 2500.0
 
 
+def model_capacitance(parameters, code):
+    return parameters["cfix"] + code * parameters["cunit"]
+
+
 def main():
     env = converter.environment()
 
-    # search the code on the blocks and one full-scale run
-    search = converter.search_code(env)
-    code = search["code"]
+    # measure the blocks and trim the model
+    parameters = model.measure_parameters(env)
+    code, model_full = model.search_code(env, parameters)
+    model_delay = model.model_delay_ns(env, parameters, code)
 
     # run the whole circuit at that code
     converter.progress("running the whole circuit at 50 mV, 25 mV and on the tap at code %d" % code)
@@ -28,14 +34,17 @@ def main():
     effective_ns = (1.0 / full - 0.5 / mid) * 1e6
 
     converter.report("code", code)
-    converter.report("first_order_code", search["first_code"])
     converter.report("fs_khz", full)
     converter.report("mid_khz", mid)
     converter.report("delay_ns", converter.need(runs["full_scale"], "delay_ns", "full_scale"))
-    converter.report("block_delay_ns", search["block_delay_s"] * 1e9)
+    converter.report("block_delay_ns", (parameters["t0"] + parameters["v1"] / 40e3) * 1e9)
     converter.report("effective_delay_ns", effective_ns)
-    converter.report("k_ratio", search["k_ratio"])
-    converter.report("compensation_ns", search["compensation_s"] * 1e9)
+    converter.report("k_ratio", parameters["k"])
+    converter.report("compensation_ns", parameters["k"] * parameters["r"] * model_capacitance(parameters, code) * 1e9)
+    converter.report("model_fs_khz", model_full)
+    converter.report("model_error_pct", 100.0 * (model_full / full - 1.0))
+    converter.report("model_delay_ns", model_delay)
+    converter.report("model_delay_error_ns", model_delay - effective_ns)
     converter.report("cal_error_pct", 100.0 * (tap * WINDOW_RATIO / full - 1.0))
     converter.report("pulse_width_us", converter.need(runs["full_scale"], "pulse_width_us", "full_scale"))
 
