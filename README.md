@@ -86,7 +86,14 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means that every failure is listed in
 `signoff/pending`. It also needs ngspice 45 with Verilator (for d_cosim), KLayout (to draw integrator_core and run the
 kit's DRC deck), Magic and Netgen (for extraction and LVS), Python 3 with NumPy and pytest, and the IHP
-SG13G2 PDK under `$PDK_ROOT`.
+SG13G2 PDK under `$PDK_ROOT`. The calibration logic also needs Icarus Verilog (the `iverilog` package) for
+its reset test, and the stock OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD.
+
+Run the logic's reset test, or take the logic through the flow on sg13g2_stdcell at the slow and fast
+corners into `build/logic_flow` (about five minutes):
+
+    make logic-reset
+    make logic-flow
 
 Run the typical full-scale simulation (it builds the logic and the drawn core first):
 
@@ -123,8 +130,8 @@ is a ratio of like resistors, and R·C is trimmed to a constant, so k·R·C is t
 |---|---|
 | `cells/` | One block a file, hand-written SPICE on sg13_lv devices and the kit's passives, `fount_tally.spice` the top |
 | `layout/` | `integrator_core.py`, the klayout.db script that draws integrator_core (`make layout`), and the script that renders its picture (`make layout-png`) |
-| `logic/` | `calibration.sv` and its d_cosim wrapper, built with Verilator through ngspice's `vlnggen` |
-| `benches/` | ngspice decks and the command benches (`trimmed.py`, `low_input.py`, `delay_terms.py`) |
+| `logic/` | `calibration.sv` and its d_cosim wrapper, built with Verilator through ngspice's `vlnggen`, the Icarus reset testbench, and the flow's configuration and constraints in `flow/` |
+| `benches/` | ngspice decks and the command benches (`trimmed.py`, `low_input.py`, `delay_terms.py`, the calibration bench `calibration.py` around the model, and the logic's `logic_reset.sh` and `logic_flow.sh`) |
 | `measure/` | Pulse-rate, first-valid-pulse and INL measurement, with tests in `tests/` |
 | `signoff/` | The models configuration (`fount_tally.toml`), the drawn core's analog configuration (`integrator_core.toml`), the locked limits and the pending list |
 | `sweeps/` | Runs too long for CI: the crossings of the ranges (`make crossings`), 1 mV at the fast corner (`make one-millivolt`) and the delay terms (`make delay-terms`) |
