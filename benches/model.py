@@ -122,6 +122,23 @@ echo "level_up_2 = $&level_up_2"
 .endc
 """
 
+SWAP_DECK = """
+XPG vdd 0 0 hand 0 ph1 ph1_n ph2 ph2_n inta inta_n nula nula_n intb intb_n nulb nulb_n phase_generator
+VDD vdd 0 {vdd}
+VHD hand_s 0 pwl(0 0 5u 0 5.005u {vdd} 15u {vdd} 15.005u 0)
+RHD hand_s hand 1k
+.tran 10n 25u
+.control
+run
+meas tran hand_rise when v(hand)={half} rise=1
+meas tran a_takes when v(inta)={half} rise=1 from=$&hand_rise
+meas tran hand_fall when v(hand)={half} fall=1
+meas tran b_takes when v(intb)={half} rise=1 from=$&hand_fall
+let swap = (a_takes - hand_rise + b_takes - hand_fall)/2*1e9
+echo "swap_ns = $&swap"
+.endc
+"""
+
 # Both OTAs are off S here, since their input capacitance moves with VP and costs no charge at
 # a reversal. What is left at S besides C to OUT and to VP is the capacitance to ground.
 SUMMING_DECK = """
@@ -149,6 +166,14 @@ echo "c_ground = $&ground"
 
 def temperature_line(temp):
     return "" if temp is None else ".option temp=%g\n" % temp
+
+
+def block_bench(name):
+    """A block bench of the project without its title line and .end, to run inside a command."""
+    lines = (converter.ROOT / "benches" / (name + ".sp")).read_text().splitlines()[1:]
+    while lines and lines[-1].strip().lower() in ("", ".end"):
+        lines.pop()
+    return "\n".join(lines) + "\n"
 
 
 def load_mirrors():
@@ -190,7 +215,7 @@ def measure_parameters(env, temp=None, code=None):
     where = "%s%s" % (env["corner"], "" if temp is None else " at %g C" % temp)
     suffix = "" if temp is None else "_%+g" % temp
     vdd = env["vdd"]
-    progress("measuring R, the divider and the trim array at %s" % where)
+    progress("measuring R, the divider, the trim array, the comparators and the one-shot at %s" % where)
     decks = {
         "resistance" + suffix: temperature_line(temp) + converter.RESISTANCE_DECK.format(
             root=converter.ROOT, vdd=vdd).replace(".endc\n", SPLIT_MEASURES),
@@ -200,6 +225,9 @@ def measure_parameters(env, temp=None, code=None):
             bits=converter.bit_levels(63, vdd), vdd=vdd),
         "summing" + suffix: temperature_line(temp) + SUMMING_DECK.format(
             bits=converter.bit_levels(32, vdd), vdd=vdd),
+        "comparators" + suffix: temperature_line(temp) + block_bench("comparators"),
+        "one_shot" + suffix: temperature_line(temp) + block_bench("one_shot"),
+        "swap" + suffix: temperature_line(temp) + SWAP_DECK.format(vdd=vdd, half=vdd / 2),
     }
     results = converter.run_parallel(env, decks)
     resistance = results["resistance" + suffix]
@@ -272,6 +300,10 @@ def measure_parameters(env, temp=None, code=None):
         "a0": gain,
         "vos_a": vos,
         "vos_b": vos,
+        # The model's regenerative node needs some hysteresis, so it keeps at least 0.1 mV.
+        "vhys": max(need(results["comparators" + suffix], "handover_hysteresis_mv", "comparators") * 1e-3, 1e-4),
+        "tpulse": need(results["one_shot" + suffix], "width_us", "one_shot") * 1e-6,
+        "tswap": need(results["swap" + suffix], "swap_ns", "swap") * 1e-9,
     }
     progress("parameters at %s: %s" % (where, describe(parameters)))
     return parameters

@@ -11,11 +11,11 @@ module fount_tally(VDD, VSS, SP, SN, VREF, EN, PULSE, SLOPE, READY, CAL_SEL,
     electrical TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
 
     // input resistance, reference divider, summing node and integrator output
-    electrical A, M, VK, S, VP, OUT, Z;
+    electrical A, M, VK, S, VP, OUT, ZA, ZB;
     electrical T50, T100, T300, T500;
 
-    // decision states: window, reversal timer, handover, one-shot
-    electrical QW, X, QH, XP;
+    // decision states: window, reversal timer, handover, swap timer, one-shot
+    electrical QW, X, QH, W, XP;
 
     // input resistance and its split at VK
     parameter real r = 250e3 from (0:inf);
@@ -46,8 +46,10 @@ module fount_tally(VDD, VSS, SP, SN, VREF, EN, PULSE, SLOPE, READY, CAL_SEL,
     parameter real vos_a = 0 from (-0.01:0.01);
     parameter real vos_b = 0 from (-0.01:0.01);
 
-    // handover hysteresis and one-shot width
+    // handover hysteresis, swap dwell, parked output settling, one-shot width
     parameter real vhys = 5e-3 from (0:0.1);
+    parameter real tswap = 1e-6 from (0:inf);
+    parameter real tpark = 100e-9 from (0:inf);
     parameter real tpulse = 2e-6 from (0:inf);
 
     // regenerative comparator nodes and output drive
@@ -65,8 +67,8 @@ module fount_tally(VDD, VSS, SP, SN, VREF, EN, PULSE, SLOPE, READY, CAL_SEL,
 
     real vdd, half, bit5, bit4, bit3, bit2, bit1, bit0, code, cint, cal;
     real shunt1, shunt2, tap1, tap2, on1, on2, xon, rate, x;
-    real watch, tap, uw, uh, hand, vos, vd, ymid, ylo, yhi, omega;
-    real slope, ready, pulse, ramp, undershoot, overshoot;
+    real watch, tap, uw, uh, hand, owner_a, owner_b, vd_a, vd_b, ymid, ylo, yhi, omega;
+    real slope, ready, pulse, ramp, low_a, high_a, low_b, high_b;
     real gon, goff;
 
     analog function real level;
@@ -145,21 +147,34 @@ module fount_tally(VDD, VSS, SP, SN, VREF, EN, PULSE, SLOPE, READY, CAL_SEL,
         I(QH, VSS) <+ -gs * (tanh(uh * 2 * flip / vhys + loop * V(QH, VSS)) - V(QH, VSS));
         hand = level(V(QH, VSS), 0, sharp);
 
-        // OTA A overshoot the centre, OTA B undershoot it, each with its residual offset
-        vos = hand * vos_a + (1 - hand) * vos_b;
+        // hand over the integration a dwell after the centre crossing, A above the centre
+        I(W, VSS) <+ gs * ddt(V(W, VSS));
+        I(W, VSS) <+ -gs * (0.5 / tswap) * tanh((hand - V(W, VSS)) / 0.01);
+        I(W, VSS) <+ -gs * 1e-3 * (hand - V(W, VSS));
+        owner_a = level(V(W, VSS), 0.5, sharp);
+        owner_b = 1 - owner_a;
 
-        // OTA: one pole at fu/a0, unity gain at fu, output clipped 50 mV inside the rails
+        // OTAs: one pole at fu/a0, unity gain at fu, output clipped 50 mV inside the rails.
+        // The idle OTA parks its output at the centre tap, where its storage loop holds it, so
+        // it meets OUT off its level when it takes over.
         omega = 2 * `M_PI * fu;
-        vd = V(VP, S) + vos;
+        vd_a = V(VP, S) + vos_a;
+        vd_b = V(VP, S) + vos_b;
         ymid = V(T300, VSS);
         ylo = 0.05;
         yhi = vdd - 0.05;
-        I(Z, VSS) <+ gs * ddt(V(Z, VSS));
-        I(Z, VSS) <+ -gs * omega * (vd - (V(Z, VSS) - ymid) / a0);
-        undershoot = 0.005 * ln(1 + limexp((ylo - V(Z, VSS)) / 0.005));
-        overshoot = 0.005 * ln(1 + limexp((V(Z, VSS) - yhi) / 0.005));
-        I(Z, VSS) <+ -gs * omega * 100 * (undershoot - overshoot);
-        I(OUT, VSS) <+ V(OUT, Z) / rout;
+        low_a = 0.005 * ln(1 + limexp((ylo - V(ZA, VSS)) / 0.005));
+        high_a = 0.005 * ln(1 + limexp((V(ZA, VSS) - yhi) / 0.005));
+        low_b = 0.005 * ln(1 + limexp((ylo - V(ZB, VSS)) / 0.005));
+        high_b = 0.005 * ln(1 + limexp((V(ZB, VSS) - yhi) / 0.005));
+        I(ZA, VSS) <+ gs * ddt(V(ZA, VSS));
+        I(ZA, VSS) <+ -gs * owner_a * omega * (vd_a - (V(ZA, VSS) - ymid) / a0 + 100 * (low_a - high_a));
+        I(ZA, VSS) <+ gs * owner_b * V(ZA, T300) / tpark;
+        I(ZB, VSS) <+ gs * ddt(V(ZB, VSS));
+        I(ZB, VSS) <+ -gs * owner_b * omega * (vd_b - (V(ZB, VSS) - ymid) / a0 + 100 * (low_b - high_b));
+        I(ZB, VSS) <+ gs * owner_a * V(ZB, T300) / tpark;
+        I(OUT, ZA) <+ (owner_a / rout + 1e-12) * V(OUT, ZA);
+        I(OUT, ZB) <+ (owner_b / rout + 1e-12) * V(OUT, ZB);
 
         // integrating capacitance, OUT to S
         I(OUT, S) <+ ddt(cint * V(OUT, S));
