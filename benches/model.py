@@ -164,8 +164,17 @@ echo "c_ground = $&ground"
 """
 
 
-def temperature_line(temp):
-    return "" if temp is None else ".option temp=%g\n" % temp
+def at_temperature(env, temp):
+    """The corner with its header's temperature replaced, for the block decks."""
+    if temp is None:
+        return env
+    text = env["header"].read_text()
+    changed, count = re.subn(r"(?mi)^\.temp\s+\S+", ".temp %g" % temp, text)
+    if count != 1:
+        raise BenchError("%s holds %d .temp lines, so the temperature cannot be set" % (env["header"], count))
+    header = env["dir"] / ("header_%+g.spice" % temp)
+    header.write_text(changed)
+    return dict(env, header=header)
 
 
 def block_bench(name):
@@ -181,7 +190,7 @@ def load_mirrors():
     return re.search(r"(?s)\.subckt load_mirror.*?\.ends load_mirror", converter.BLOCK_DELAY_DECK).group(0)
 
 
-def delay_deck(env, slope, temp):
+def delay_deck(env, slope):
     """Window comparator and phase generator across both taps at one slope in mV/us."""
     head = converter.BLOCK_DELAY_DECK.split("VOUT ")[0]
     tail = converter.BLOCK_DELAY_DECK.split("ROUT out_s out 1k\n")[1].split(".options")[0]
@@ -195,7 +204,7 @@ def delay_deck(env, slope, temp):
     stimulus = DELAY_STIMULUS.format(
         up_start=up_start, up_stop=up_stop, top_stop=top_stop, down_start=down_start,
         down_stop=down_stop, stop="%.1f" % stop, step=20 if slope > 10 else 50, half=env["vdd"] / 2)
-    return temperature_line(temp) + (head + tail).format(vdd=env["vdd"], half=env["vdd"] / 2) + stimulus
+    return (head + tail).format(vdd=env["vdd"], half=env["vdd"] / 2) + stimulus
 
 
 def fit_delay(slopes, delays):
@@ -213,21 +222,22 @@ def measure_parameters(env, temp=None, code=None):
     and its capacitance sets the part of Cfix that the trim array alone does not show.
     """
     where = "%s%s" % (env["corner"], "" if temp is None else " at %g C" % temp)
+    env = at_temperature(env, temp)
     suffix = "" if temp is None else "_%+g" % temp
     vdd = env["vdd"]
     progress("measuring R, the divider, the trim array, the comparators and the one-shot at %s" % where)
     decks = {
-        "resistance" + suffix: temperature_line(temp) + converter.RESISTANCE_DECK.format(
+        "resistance" + suffix: converter.RESISTANCE_DECK.format(
             root=converter.ROOT, vdd=vdd).replace(".endc\n", SPLIT_MEASURES),
-        "capacitance_0" + suffix: temperature_line(temp) + converter.CAPACITANCE_DECK.format(
+        "capacitance_0" + suffix: converter.CAPACITANCE_DECK.format(
             bits=converter.bit_levels(0, vdd), vdd=vdd),
-        "capacitance_63" + suffix: temperature_line(temp) + converter.CAPACITANCE_DECK.format(
+        "capacitance_63" + suffix: converter.CAPACITANCE_DECK.format(
             bits=converter.bit_levels(63, vdd), vdd=vdd),
-        "summing" + suffix: temperature_line(temp) + SUMMING_DECK.format(
+        "summing" + suffix: SUMMING_DECK.format(
             bits=converter.bit_levels(32, vdd), vdd=vdd),
-        "comparators" + suffix: temperature_line(temp) + block_bench("comparators"),
-        "one_shot" + suffix: temperature_line(temp) + block_bench("one_shot"),
-        "swap" + suffix: temperature_line(temp) + SWAP_DECK.format(vdd=vdd, half=vdd / 2),
+        "comparators" + suffix: block_bench("comparators"),
+        "one_shot" + suffix: block_bench("one_shot"),
+        "swap" + suffix: SWAP_DECK.format(vdd=vdd, half=vdd / 2),
     }
     results = converter.run_parallel(env, decks)
     resistance = results["resistance" + suffix]
@@ -241,7 +251,7 @@ def measure_parameters(env, temp=None, code=None):
 
     # comparator delay at three slopes, and the phase gap
     progress("measuring the reversal delay at %s mV/us at %s" % (", ".join("%g" % s for s in SLOPES_MV_PER_US), where))
-    runs = converter.run_parallel(env, {"delay_%g%s" % (slope, suffix): delay_deck(env, slope, temp)
+    runs = converter.run_parallel(env, {"delay_%g%s" % (slope, suffix): delay_deck(env, slope)
                                         for slope in SLOPES_MV_PER_US})
     delays, gaps = [], []
     for slope in SLOPES_MV_PER_US:
@@ -258,7 +268,7 @@ def measure_parameters(env, temp=None, code=None):
         code = converter.best_code(blocks, delays[0])
     progress("measuring the integrating connection at code %d at %s" % (code, where))
     name = "integrator" + suffix
-    body = temperature_line(temp) + INTEGRATOR_DECK.format(
+    body = INTEGRATOR_DECK.format(
         root=converter.ROOT, vdd=vdd, mirrors=load_mirrors(), trim_sources=converter.trim_sources(code, vdd))
     figures = converter.run_parallel(env, {name: body})[name]
     slope_up, slope_down = need(figures, "slope_up", name), need(figures, "slope_down", name)
@@ -349,6 +359,16 @@ def write_model_init(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi %s\n" % OSDI)
 
 
+def step_ns(input_mv):
+    """Step limit of a model run.
+
+    At 20 ns the reversals land on the step grid and full scale reads 0.14% high, while 4 ns
+    agrees with 1 ns within 0.003% from 1 to 50 mV. Below 5 mV the ramp is slow enough for
+    proportionally longer steps.
+    """
+    return 4.0 * max(1.0, 5.0 / input_mv)
+
+
 def model_rate(env, parameters, code, input_mv, cal=False, periods=2, name=None):
     """Pulse rate of the model in kHz over whole periods, after the first period."""
     name = name or "model_%d_%g%s" % (code, input_mv, "_cal" if cal else "")
@@ -365,7 +385,7 @@ def model_rate(env, parameters, code, input_mv, cal=False, periods=2, name=None)
         parameters=" ".join("%s=%.9g" % item for item in parameters.items()), vdd=vdd,
         input_v=input_mv * 1e-3, cal_v=vdd if cal else 0.0,
         trim_sources=converter.trim_sources(code, vdd), root=converter.ROOT,
-        step="%.4g" % min(20.0, half_period_us * 2.0), stop="%.1f" % stop_us, half=vdd / 2,
+        step="%.4g" % step_ns(input_mv), stop="%.1f" % stop_us, half=vdd / 2,
         first=first, last=first + pulses, count=pulses)
     path = folder / (name + ".sp")
     path.write_text(deck)

@@ -33,6 +33,7 @@ def main():
     # half periods give the effective delay, T(50 mV) - T(25 mV)/2
     effective_ns = (1.0 / full - 0.5 / mid) * 1e6
 
+    converter.progress("model_fs_khz, model_delay_ns and block_delay_ns come from the model, the rest from the whole circuit")
     converter.report("code", code)
     converter.report("fs_khz", full)
     converter.report("mid_khz", mid)

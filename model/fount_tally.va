@@ -62,7 +62,7 @@ module fount_tally(VDD, VSS, SP, SN, VREF, EN, PULSE, SLOPE, READY, CAL_SEL,
     localparam real flip = 0.2085;
     localparam real sharp = 0.005;
 
-    // State nodes carry 1 nA per V/s, which keeps their residuals far overshoot abstol.
+    // State nodes carry 1 nA per V/s, which keeps their residuals far above abstol.
     localparam real gs = 1e-9;
 
     real vdd, half, bit5, bit4, bit3, bit2, bit1, bit0, code, cint, cal;
