@@ -122,6 +122,23 @@ echo "level_up_2 = $&level_up_2"
 .endc
 """
 
+SWAP_DECK = """
+XPG vdd 0 0 hand 0 ph1 ph1_n ph2 ph2_n inta inta_n nula nula_n intb intb_n nulb nulb_n phase_generator
+VDD vdd 0 {vdd}
+VHD hand_s 0 pwl(0 0 5u 0 5.005u {vdd} 15u {vdd} 15.005u 0)
+RHD hand_s hand 1k
+.tran 10n 25u
+.control
+run
+meas tran hand_rise when v(hand)={half} rise=1
+meas tran a_takes when v(inta)={half} rise=1 from=$&hand_rise
+meas tran hand_fall when v(hand)={half} fall=1
+meas tran b_takes when v(intb)={half} rise=1 from=$&hand_fall
+let swap = (a_takes - hand_rise + b_takes - hand_fall)/2*1e9
+echo "swap_ns = $&swap"
+.endc
+"""
+
 # Both OTAs are off S here, since their input capacitance moves with VP and costs no charge at
 # a reversal. What is left at S besides C to OUT and to VP is the capacitance to ground.
 SUMMING_DECK = """
@@ -147,8 +164,25 @@ echo "c_ground = $&ground"
 """
 
 
-def temperature_line(temp):
-    return "" if temp is None else ".option temp=%g\n" % temp
+def at_temperature(env, temp):
+    """The corner with its header's temperature replaced, for the block decks."""
+    if temp is None:
+        return env
+    text = env["header"].read_text()
+    changed, count = re.subn(r"(?mi)^\.temp\s+\S+", ".temp %g" % temp, text)
+    if count != 1:
+        raise BenchError("%s holds %d .temp lines, so the temperature cannot be set" % (env["header"], count))
+    header = env["dir"] / ("header_%+g.spice" % temp)
+    header.write_text(changed)
+    return dict(env, header=header)
+
+
+def block_bench(name):
+    """A block bench of the project without its title line and .end, to run inside a command."""
+    lines = (converter.ROOT / "benches" / (name + ".sp")).read_text().splitlines()[1:]
+    while lines and lines[-1].strip().lower() in ("", ".end"):
+        lines.pop()
+    return "\n".join(lines) + "\n"
 
 
 def load_mirrors():
@@ -156,7 +190,7 @@ def load_mirrors():
     return re.search(r"(?s)\.subckt load_mirror.*?\.ends load_mirror", converter.BLOCK_DELAY_DECK).group(0)
 
 
-def delay_deck(env, slope, temp):
+def delay_deck(env, slope):
     """Window comparator and phase generator across both taps at one slope in mV/us."""
     head = converter.BLOCK_DELAY_DECK.split("VOUT ")[0]
     tail = converter.BLOCK_DELAY_DECK.split("ROUT out_s out 1k\n")[1].split(".options")[0]
@@ -170,7 +204,7 @@ def delay_deck(env, slope, temp):
     stimulus = DELAY_STIMULUS.format(
         up_start=up_start, up_stop=up_stop, top_stop=top_stop, down_start=down_start,
         down_stop=down_stop, stop="%.1f" % stop, step=20 if slope > 10 else 50, half=env["vdd"] / 2)
-    return temperature_line(temp) + (head + tail).format(vdd=env["vdd"], half=env["vdd"] / 2) + stimulus
+    return (head + tail).format(vdd=env["vdd"], half=env["vdd"] / 2) + stimulus
 
 
 def fit_delay(slopes, delays):
@@ -188,18 +222,22 @@ def measure_parameters(env, temp=None, code=None):
     and its capacitance sets the part of Cfix that the trim array alone does not show.
     """
     where = "%s%s" % (env["corner"], "" if temp is None else " at %g C" % temp)
+    env = at_temperature(env, temp)
     suffix = "" if temp is None else "_%+g" % temp
     vdd = env["vdd"]
-    progress("measuring R, the divider and the trim array at %s" % where)
+    progress("measuring R, the divider, the trim array, the comparators and the one-shot at %s" % where)
     decks = {
-        "resistance" + suffix: temperature_line(temp) + converter.RESISTANCE_DECK.format(
+        "resistance" + suffix: converter.RESISTANCE_DECK.format(
             root=converter.ROOT, vdd=vdd).replace(".endc\n", SPLIT_MEASURES),
-        "capacitance_0" + suffix: temperature_line(temp) + converter.CAPACITANCE_DECK.format(
+        "capacitance_0" + suffix: converter.CAPACITANCE_DECK.format(
             bits=converter.bit_levels(0, vdd), vdd=vdd),
-        "capacitance_63" + suffix: temperature_line(temp) + converter.CAPACITANCE_DECK.format(
+        "capacitance_63" + suffix: converter.CAPACITANCE_DECK.format(
             bits=converter.bit_levels(63, vdd), vdd=vdd),
-        "summing" + suffix: temperature_line(temp) + SUMMING_DECK.format(
+        "summing" + suffix: SUMMING_DECK.format(
             bits=converter.bit_levels(32, vdd), vdd=vdd),
+        "comparators" + suffix: block_bench("comparators"),
+        "one_shot" + suffix: block_bench("one_shot"),
+        "swap" + suffix: SWAP_DECK.format(vdd=vdd, half=vdd / 2),
     }
     results = converter.run_parallel(env, decks)
     resistance = results["resistance" + suffix]
@@ -213,7 +251,7 @@ def measure_parameters(env, temp=None, code=None):
 
     # comparator delay at three slopes, and the phase gap
     progress("measuring the reversal delay at %s mV/us at %s" % (", ".join("%g" % s for s in SLOPES_MV_PER_US), where))
-    runs = converter.run_parallel(env, {"delay_%g%s" % (slope, suffix): delay_deck(env, slope, temp)
+    runs = converter.run_parallel(env, {"delay_%g%s" % (slope, suffix): delay_deck(env, slope)
                                         for slope in SLOPES_MV_PER_US})
     delays, gaps = [], []
     for slope in SLOPES_MV_PER_US:
@@ -230,7 +268,7 @@ def measure_parameters(env, temp=None, code=None):
         code = converter.best_code(blocks, delays[0])
     progress("measuring the integrating connection at code %d at %s" % (code, where))
     name = "integrator" + suffix
-    body = temperature_line(temp) + INTEGRATOR_DECK.format(
+    body = INTEGRATOR_DECK.format(
         root=converter.ROOT, vdd=vdd, mirrors=load_mirrors(), trim_sources=converter.trim_sources(code, vdd))
     figures = converter.run_parallel(env, {name: body})[name]
     slope_up, slope_down = need(figures, "slope_up", name), need(figures, "slope_down", name)
@@ -272,6 +310,10 @@ def measure_parameters(env, temp=None, code=None):
         "a0": gain,
         "vos_a": vos,
         "vos_b": vos,
+        # The model's regenerative node needs some hysteresis, so it keeps at least 0.1 mV.
+        "vhys": max(need(results["comparators" + suffix], "handover_hysteresis_mv", "comparators") * 1e-3, 1e-4),
+        "tpulse": need(results["one_shot" + suffix], "width_us", "one_shot") * 1e-6,
+        "tswap": need(results["swap" + suffix], "swap_ns", "swap") * 1e-9,
     }
     progress("parameters at %s: %s" % (where, describe(parameters)))
     return parameters
@@ -317,6 +359,16 @@ def write_model_init(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi %s\n" % OSDI)
 
 
+def step_ns(input_mv):
+    """Step limit of a model run.
+
+    At 20 ns the reversals land on the step grid and full scale reads 0.14% high, while 4 ns
+    agrees with 1 ns within 0.003% from 1 to 50 mV. Below 5 mV the ramp is slow enough for
+    proportionally longer steps.
+    """
+    return 4.0 * max(1.0, 5.0 / input_mv)
+
+
 def model_rate(env, parameters, code, input_mv, cal=False, periods=2, name=None):
     """Pulse rate of the model in kHz over whole periods, after the first period."""
     name = name or "model_%d_%g%s" % (code, input_mv, "_cal" if cal else "")
@@ -333,7 +385,7 @@ def model_rate(env, parameters, code, input_mv, cal=False, periods=2, name=None)
         parameters=" ".join("%s=%.9g" % item for item in parameters.items()), vdd=vdd,
         input_v=input_mv * 1e-3, cal_v=vdd if cal else 0.0,
         trim_sources=converter.trim_sources(code, vdd), root=converter.ROOT,
-        step="%.4g" % min(20.0, half_period_us * 2.0), stop="%.1f" % stop_us, half=vdd / 2,
+        step="%.4g" % step_ns(input_mv), stop="%.1f" % stop_us, half=vdd / 2,
         first=first, last=first + pulses, count=pulses)
     path = folder / (name + ".sp")
     path.write_text(deck)
