@@ -65,6 +65,8 @@ RT2 t2_s t2 1k
 RT1 t1_s t1 1k
 RT0 t0_s t0 1k
 
+* Limit the step to 20 ns, where the code search takes 4 ns. Full scale then reads about 0.14%
+* high, a sixth of a code step, and the 31 ms run takes a fifth of the time.
 .options method=gear reltol=1e-5
 .tran {sample_us}u {stop_ms}m 0 20n
 .control
