@@ -30,16 +30,18 @@ ROUT out_s out 1k
 .options method=gear reltol=1e-4 chgtol=3e-16
 .tran 20n {stop}u 0 {step}n
 .control
+* Take each gate edge from the start of its ramp, since a trip offset can put it ahead of
+* the tap crossing.
 save v(out) v(t500) v(t100) v(xin.p1s) v(xin.p2s)
 run
 let high = v(out) - v(t500)
 let low = v(out) - v(t100)
 meas tran cross_high when high=0 rise=1
-meas tran on_high when v(xin.p1s)={half} rise=1 from=$&cross_high
-meas tran off_high when v(xin.p2s)={half} fall=1 from=$&cross_high
+meas tran on_high when v(xin.p1s)={half} rise=1 from=20u
+meas tran off_high when v(xin.p2s)={half} fall=1 from=20u
 meas tran cross_low when low=0 fall=1
-meas tran on_low when v(xin.p2s)={half} rise=1 from=$&cross_low
-meas tran off_low when v(xin.p1s)={half} fall=1 from=$&cross_low
+meas tran on_low when v(xin.p2s)={half} rise=1 from={top_stop}u
+meas tran off_low when v(xin.p1s)={half} fall=1 from={top_stop}u
 let delay_high = (on_high - cross_high)*1e9
 let delay_low = (on_low - cross_low)*1e9
 let gap_high = (on_high - off_high)*1e9
