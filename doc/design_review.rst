@@ -28,7 +28,9 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
      - serious
      - R and the divider are both mostly rppd, so the ratio is fixed. The logic counts over 2552 cycles in
        place of 2500, and a last window keeps the nearer of the two final codes.
-     - ``trimmed`` prints ``cal_error_pct`` at every corner. The calibration bench of the model is not built.
+     - ``trimmed`` prints ``cal_error_pct`` at every corner. ``calibration`` runs the logic around the model
+       and fails when the final code is more than one from the model's best code. In ``signoff sim`` the
+       logic kept the model's best code (23 at tt, 3 at slow) in all three cases.
    * - R3
      - At zero or reversed input OUT rests at a rail, the connected OTA is never swapped and its null decays,
        so a returning 2.5 mV load ramps the wrong way.
@@ -46,19 +48,25 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
        comparator at the slow corner. About 65 ns of effective delay gives 0.31% INL.
      - serious
      - The bias resistor is rppd. The effective delay of all three terms is budgeted at 50 ns.
-     - ``trimmed`` prints ``delay_ns`` and ``effective_delay_ns``. The model's linearity bench is not built.
+     - ``trimmed`` prints ``delay_ns`` and ``effective_delay_ns``. ``linearity`` runs the model at 16 inputs
+       after trim at every corner. In ``signoff sim`` the INL was 0.026% at tt, 0.161% at slow and 0.062%
+       at fast (model).
    * - R6
      - With EN tied to VDD no reset edge arrives, and on a slow ramp the search decides bits below 1.08 V.
      - serious
      - The logic is held in reset until EN and READY, releases it synchronously, restarts once on an
        implausible count and saturates its counters.
-     - ``startup`` ties EN to VDD. The calibration bench (10 us and 10 ms ramps, EN pulse) needs the model and
-       is pending.
+     - ``startup`` ties EN to VDD. ``calibration`` runs the logic around the model on 10 us and 10 ms ramps
+       with EN tied to VDD and with a 20 us EN pulse at 6 ms. In ``signoff sim`` calibration was done
+       after 27.2 ms at tt and 28.1 ms at slow (the 10 ms ramp in both) with no failure.
    * - R7
      - An rhigh input resistor drifts by 11% over temperature and needs a trim range that six bits cannot give.
      - serious
      - R is rppd with an rhigh section whose coefficient cancels the rppd's.
-     - ``resistance_tc`` at every corner. The model's drift bench is pending.
+     - ``resistance_tc`` at every corner, and ``drift`` on the model (trimmed at -20 C and run at 85 C, and
+       the reverse). The resistance alone moves by 0.008% at tt, but the model drifts by 0.225 to 0.379%
+       over the corners against 0.2%, mostly through the OTA's bandwidth (see R16). It stays in
+       ``signoff/pending``.
    * - R8
      - Handover hysteresis lets each OTA integrate unequal distances up and down, which leaves a first-order
        offset term at 2.5 mV.
@@ -118,12 +126,15 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
      - A model that compares OUT - VP misses the 2·k·R·C of the compensation.
      - serious
      - The model splits R at VK on both paths.
-     - The model is not built yet. Listed in ``signoff/pending``.
+     - The model splits R into Rc, the rest and k·R at VK, and compares OUT - VK on the shunt and the
+       calibration paths. ``trimmed`` prints ``model_error_pct``, held by the specification's 1% row.
    * - R12
      - One comparator delay in the model misstates the INL when part of it grows as 1/slope.
      - serious
      - The model's delay is t0 + V1/slope, and its td is held to the transistors' within 10 ns.
-     - The model is not built yet. Listed in ``signoff/pending``.
+     - ``model.py`` measures the block delay at 40, 20 and 2 mV/us and fits t0 + V1/slope (68.6 ns and
+       0.324 mV at tt). ``trimmed`` prints ``model_delay_error_ns``, held within 10 ns by the row
+       ``model_delay_agreement``.
    * - R13
      - At the reversal OUT - VK steps back by up to 2·k·Vs towards the threshold just crossed, so the
        window comparator can chatter.
@@ -151,4 +162,7 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
        temperature, so full scale drifts after the trim.
      - minor
      - The model carries the OTA's unity-gain frequency at each temperature.
-     - The drift bench on the model is not built yet. Listed in ``signoff/pending``.
+     - ``drift`` on the model, with the OTA's unity-gain frequency measured at each temperature (6.10 and
+       5.39 MHz at -20 and 85 C at tt). The term 1/(2·pi·fu·R·C) is about 2.3% of full scale, and its
+       change with temperature gives most of the 0.38% drift at tt. The finding stands: the row
+       ``full_scale_drift`` is in ``signoff/pending``, and no fix is built.
