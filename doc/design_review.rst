@@ -79,8 +79,11 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
      - serious
      - Differential storage, and a null refreshed at each centre crossing or watchdog swap.
      - ``one_millivolt`` (``make one-millivolt``, outside CI), 1 mV over one whole period at the fast
-       corner, 1.7 to 2.3 kHz. Its run (code 50, extracted core) gave 1.590 kHz, so the case fails and
-       stays in ``signoff/pending``. Each half period lasted about 630 us against 500 us.
+       corner, 1.7 to 2.3 kHz. Its run (code 50, extracted core) gave 1.590 kHz, with half periods of
+       about 630 us on average, because the calibration switch leaked into the input resistance (see the
+       design failures). After the repair, a plain deck built as that target builds its run (same corner,
+       code and netlist) gave half periods of 489.2 and 464.7 us, 2.097 kHz. ``make one-millivolt``
+       itself has not been rerun.
    * - S2
      - If READY's trip sits above 1.08 V at the slow corner, the logic never leaves reset, CAL_DONE never
        rises, and the start-up bench still passes on the reset code.
