@@ -73,8 +73,13 @@ with its reason.
 | Watchdog period | 1.2 to 4 ms | 2.32 ms | 3.38 ms | 1.42 ms | watchdog |
 | Input resistance change, -20 to 85 C | 0.2% budget | 0.009% | 0.192% | 0.191% | resistance_tc |
 | OTA A offset in the drawn core, no mismatch | 20 uV | -4.80 uV | -3.86 uV | -6.39 uV | core_offset (integrator_core.toml) |
-| INL, model points | 0.3% max |  |  |  | model not built |
-| Calibration time, model and logic | 30 ms max |  |  |  | model not built |
+| INL, 16 model points after trim | 0.3% max (0.1% stretch) | 0.026% at code 23 (sim) | 0.161% at code 3 (sim) | 0.062% at code 50 (sim) | linearity |
+| Full-scale drift, trimmed at one end of -20 to 85 C and run at the other, model | 0.2% | 0.379% (sim) | 0.225% (sim) | 0.287% (sim) | drift |
+| Model against transistors at full scale, same code | 1% | +0.045% (model run against the trial above) |  | +0.32% (the same) | trimmed |
+| Calibration time, model and logic, worst of three cases | 30 ms max | 27.2 ms (sim) | 28.1 ms (sim) | CALFAST | calibration |
+| Calibration bench failures | 0 | 0 (sim) | 0 (sim) | CALFASTF | calibration |
+| Unknown outputs after reset, Icarus | 0 | 0 (sim) |  |  | logic_reset |
+| Flow violations; setup and hold slack at the flow's slow and fast corners, 5% derate | 0; 0 ns min | 0; slow 498.9 and 0.289 ns, fast 499.6 and 0.122 ns (sim) |  |  | logic_flow |
 
 The 1 mV run of design-review case S1 (`make one-millivolt`, outside CI) is recorded in
 `doc/design_review.rst`, and the block benches at the crossings of the ranges (`make crossings`) in
@@ -86,7 +91,7 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means that every failure is listed in
 `signoff/pending`. It also needs ngspice 45 with Verilator (for d_cosim), KLayout (to draw integrator_core and run the
 kit's DRC deck), Magic and Netgen (for extraction and LVS), Python 3 with NumPy and pytest, and the IHP
-SG13G2 PDK under `$PDK_ROOT`. The calibration logic also needs Icarus Verilog (the `iverilog` package) for
+SG13G2 PDK under `$PDK_ROOT`. The model is compiled by OpenVAF. The calibration logic also needs Icarus Verilog (the `iverilog` package) for
 its reset test, and the stock OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD.
 
 Run the logic's reset test, or take the logic through the flow on sg13g2_stdcell at the slow and fast
@@ -131,8 +136,9 @@ is a ratio of like resistors, and R·C is trimmed to a constant, so k·R·C is t
 | `cells/` | One block a file, hand-written SPICE on sg13_lv devices and the kit's passives, `fount_tally.spice` the top |
 | `layout/` | `integrator_core.py`, the klayout.db script that draws integrator_core (`make layout`), and the script that renders its picture (`make layout-png`) |
 | `logic/` | `calibration.sv` and its d_cosim wrapper, built with Verilator through ngspice's `vlnggen`, the Icarus reset testbench, and the flow's configuration and constraints in `flow/` |
-| `benches/` | ngspice decks and the command benches (`trimmed.py`, `low_input.py`, `delay_terms.py`, the calibration bench `calibration.py` around the model, and the logic's `logic_reset.sh` and `logic_flow.sh`) |
+| `model/` | `fount_tally.va`, the Verilog-A model of the converter for OpenVAF (`make model`) |
+| `benches/` | ngspice decks and the command benches (`trimmed.py`, `low_input.py`, `delay_terms.py`, the model's `model.py`, `linearity.py` and `drift.py`, the calibration bench `calibration.py` around the model, and the logic's `logic_reset.sh` and `logic_flow.sh`) |
 | `measure/` | Pulse-rate, first-valid-pulse and INL measurement, with tests in `tests/` |
 | `signoff/` | The models configuration (`fount_tally.toml`), the drawn core's analog configuration (`integrator_core.toml`), the locked limits and the pending list |
 | `sweeps/` | Runs too long for CI: the crossings of the ranges (`make crossings`), 1 mV at the fast corner (`make one-millivolt`) and the delay terms (`make delay-terms`) |
-| `doc/` | Design review, design failures, the crossings record and the layout picture |
+| `doc/` | The datasheet, design review, design failures, the crossings record and the plots |
