@@ -76,8 +76,8 @@ with its reason.
 | INL, 16 model points after trim | 0.3% max (0.1% stretch) | 0.026% at code 23 (sim) | 0.161% at code 3 (sim) | 0.062% at code 50 (sim) | linearity |
 | Full-scale drift, trimmed at one end of -20 to 85 C and run at the other, model | 0.2% | 0.379% (sim) | 0.225% (sim) | 0.287% (sim) | drift |
 | Model against transistors at full scale, same code | 1% | +0.045% (model run against the trial above) |  | +0.32% (the same) | trimmed |
-| Calibration time, model and logic, worst of three cases | 30 ms max | 27.2 ms (sim) | 28.1 ms (sim) | CALFAST | calibration |
-| Calibration bench failures | 0 | 0 (sim) | 0 (sim) | CALFASTF | calibration |
+| Calibration time, model and logic, worst of three cases | 30 ms max | 27.2 ms (sim) | 28.1 ms (sim) | 26.5 ms (sim) | calibration |
+| Calibration bench failures | 0 | 0 (sim) | 0 (sim) | 0 (sim) | calibration |
 | Unknown outputs after reset, Icarus | 0 | 0 (sim) |  |  | logic_reset |
 | Flow violations; setup and hold slack at the flow's slow and fast corners, 5% derate | 0; 0 ns min | 0; slow 498.9 and 0.289 ns, fast 499.6 and 0.122 ns (sim) |  |  | logic_flow |
 
