@@ -30,6 +30,14 @@ def main():
 
     # endpoint INL of 100 kHz
     result = endpoint_inl(inputs, rates, converter.TARGET_KHZ)
+
+    # keep the points for the datasheet's plot
+    points = env["dir"] / "points.csv"
+    with open(points, "w") as out:
+        out.write("input_mv,rate_khz\n")
+        for input_mv, rate in zip(inputs, rates):
+            out.write("%.6g,%.8g\n" % (input_mv, rate))
+    converter.progress("points written to %s" % points)
     converter.progress("figures below come from the model")
     converter.report("code", code)
     converter.report("fs_khz", full)
