@@ -32,11 +32,11 @@ def main():
     result = endpoint_inl(inputs, rates, converter.TARGET_KHZ)
 
     # keep the points for the datasheet's plot
-    points = env["dir"] / "points.csv"
+    points = env["dir"] / "points.txt"
     with open(points, "w") as out:
-        out.write("input_mv,rate_khz\n")
+        out.write("# input_mv rate_khz, model at code %d\n" % code)
         for input_mv, rate in zip(inputs, rates):
-            out.write("%.6g,%.8g\n" % (input_mv, rate))
+            out.write("%.6g %.8g\n" % (input_mv, rate))
     converter.progress("points written to %s" % points)
     converter.progress("figures below come from the model")
     converter.report("code", code)

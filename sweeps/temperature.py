@@ -29,11 +29,12 @@ def main():
         converter.progress("  %g C: %.4f kHz" % (temp, rate))
 
     # keep the points for the datasheet's plot
-    points = env["dir"] / "temperature.csv"
+    points = env["dir"] / "temperature.txt"
     with open(points, "w") as out:
-        out.write("temp_c,rate_khz\n")
+        out.write("# temp_c rate_khz, model at code %d\n" % code)
         for temp, rate in rows:
-            out.write("%g,%.8g\n" % (temp, rate))
+            out.write("%g %.8g\n" % (temp, rate))
+    converter.progress("points written to %s" % points)
 
     converter.progress("figures below come from the model")
     converter.report("code", code)
