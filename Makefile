@@ -9,7 +9,7 @@ export KLAYOUT_PATH
 
 OPENVAF ?= openvaf
 
-.PHONY: all logic layout model layout-png sim test signoff crossings one-millivolt delay-terms logic-reset logic-flow clean
+.PHONY: all logic layout model layout-png plots sim test signoff crossings one-millivolt delay-terms logic-reset logic-flow clean
 
 all: logic layout model
 
@@ -64,3 +64,15 @@ logic-flow:
 
 clean:
 	rm -rf build
+
+# Redraw the datasheet's plots from model sweeps at each corner (outside CI)
+PLOT_RUNS := build/signoff/fount_tally.sim.linearity/spec/linearity
+plots: logic layout model
+	for corner in tt slow fast; do \
+		$(SIGNOFF) sim $(CONFIG) linearity --corner $$corner || exit 1; \
+		cp $(PLOT_RUNS)/$$corner/points.txt build/linearity_$$corner.txt || exit 1; \
+	done
+	$(SIGNOFF) sim sweeps/long.toml temperature --corner tt
+	$(PYTHON) doc/plots.py --linearity tt build/linearity_tt.txt --linearity slow build/linearity_slow.txt \
+		--linearity fast build/linearity_fast.txt \
+		--temperature build/signoff/long.sim.temperature/spec/temperature/tt/temperature.txt

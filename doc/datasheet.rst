@@ -90,3 +90,168 @@ Integration
   resistance of 1 Ohm changes the scale by 4 ppm.
 * Give CLK real edges. The logic counts SLOPE edges in CLK windows, so the clock's frequency error enters
   the trim directly.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt at 1.2 V and 27 C, slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff,
+1.32 V, 85 C, best-case passives). Each figure names the bench that made it and the kind of netlist it
+ran on. "Transistors" means the whole circuit with the drawn integrator_core extracted and every other
+block as a schematic with junction areas and estimated wire loads. "Model" means the Verilog-A model
+with its parameters measured on the blocks at that corner. Figures marked (sim) come from `signoff sim`
+runs of the bench at that corner. A dash marks a run that gave no figure, and every such gap and every
+miss is explained under Open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Characteristic
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Bench, netlist
+   * - Full-scale rate at 50 mV, typical code 23
+     - 98 to 102 kHz
+     - 100.28 kHz
+     -
+     -
+     - full_scale_typical, transistors
+   * - Supply current at full scale
+     - 15 uA max
+     - 12.43 uA
+     -
+     -
+     - full_scale_typical, transistors
+   * - Full-scale rate at the code that the model picks
+     - 98 to 102 kHz
+     - 100.27 kHz at code 23 (sim)
+     - 100.32 kHz at code 3 (sim)
+     - 100.17 kHz at code 50 (sim)
+     - trimmed, transistors
+   * - Rate at 25 mV, same code
+     - 49 to 51 kHz
+     - 50.17 kHz (sim)
+     - 50.36 kHz (sim)
+     - 49.95 kHz (sim)
+     - trimmed, transistors
+   * - Reversal delay at full scale
+     - 100 ns max
+     - 65.6 ns (sim)
+     - 69.6 ns (sim)
+     - 55.7 ns (sim)
+     - trimmed, transistors
+   * - Rate at 2.5 mV
+     - 4.75 to 5.25 kHz
+     - 5.02 kHz (sim)
+     - 5.05 kHz (sim)
+     - \-
+     - low_input, transistors
+   * - INL from 1 to 50 mV after trim, 16 points
+     - 0.3% max
+     - 0.025% (sim)
+     - 0.150% (sim)
+     - 0.062% (sim)
+     - linearity, model
+   * - Full-scale drift from -20 to 85 C after one trim
+     - 0.2%
+     - 0.379% (sim)
+     - 0.225% (sim)
+     - 0.287% (sim)
+     - drift, model
+   * - Model against transistors at full scale
+     - 1% max
+     - +0.031% (sim)
+     - +0.086% (sim)
+     - -0.112% (sim)
+     - trimmed, model and transistors
+   * - Residual offset of each OTA, mean and 3 sigma of 30 samples
+     - 200 uV max
+     - 13.7 and 12.6 uV
+     -
+     -
+     - autozero, transistors
+   * - First valid pulse after a 10 us ramp
+     - 200 us max
+     - 22.3 us (sim)
+     - 31.7 us (sim)
+     - 15.2 us (sim)
+     - startup, transistors
+   * - Calibration done after enable, worst of three cases
+     - 30 ms max
+     - 27.2 ms (sim)
+     - 28.1 ms (sim)
+     - 26.5 ms (sim)
+     - calibration, model with the logic
+   * - PULSE width
+     - 1.5 to 4 us
+     - 2.44 us
+     - 3.42 us
+     - 1.67 us
+     - one_shot, schematic
+   * - Watchdog swap period
+     - 1.2 to 4 ms
+     - 2.32 ms
+     - 3.38 ms
+     - 1.42 ms
+     - watchdog, schematic
+   * - OTA phase margin in the integrator, codes 0, 32 and 63
+     - 60 deg min
+     - 74.1 deg
+     - 73.4 deg
+     - 66.9 deg
+     - integrator_loop, schematic
+
+Open items
+^^^^^^^^^^
+
+The following characteristics are not met yet, or have no figure at some corner. ``signoff/pending``
+lists each with its figures.
+
+* Rate at 2.5 mV at the fast corner. The half periods are right after the calibration switch was
+  repaired (5.04 kHz in a plain whole-circuit deck), but the one-shot drops some falling SLOPE edges at
+  that corner, so the bench finds too few pulses. Until it is mended, a gauge at 85 C can miss counts.
+* Calibration at the fast corner. On the transistors the calibration tap runs 2.2% slower than the shunt
+  path at 85 C, so a calibration there would leave full scale about 2% high. The model does not carry
+  the cause, a leak of the shunt switches during calibration, so the calibration bench does not see it.
+* Full-scale drift after one trim is 0.23 to 0.38% from -20 to 85 C against 0.2% (model). Most of it
+  comes from the OTA's bandwidth, which falls with temperature.
+* Supply sensitivity has no figure, because the whole-circuit runs stop with 'timestep too small' in the
+  window comparator's keeper loop.
+* The window comparator decides in 56 to 77 ns against its 50 ns budget, its width error over mismatch
+  is 3.5 mV at 3 sigma against 0.8 mV, and the handover comparator misses its trip over mismatch. The
+  converter's own rows above meet their limits with these blocks, but the mismatch spread is not yet
+  covered by a whole-circuit run.
+* READY trips at 1.063 V at the slow corner on a 10 us ramp, above its 1.03 V budget but below the
+  1.08 V supply minimum.
+* The recovery samples at the fast corner and the model's residual delay at the fast corner (13.9 ns
+  from the transistors' against 10 ns) are open.
+
+Calibration logic
+^^^^^^^^^^^^^^^^^
+
+The logic goes through the kit's stock OpenROAD flow on sg13g2_stdcell with a 1 MHz clock and a 5%
+derate (``make logic-flow``). In ``signoff sim logic_flow`` it routed with no violation and had a worst
+setup slack of 498.9 ns and a worst hold slack of 0.289 ns at the flow's slow corner, and 499.6 ns and
+0.122 ns at its fast corner. The global density rules of the kit's DRC deck are left out of that count,
+because they judge a whole die after fill. The Icarus reset test (``make logic-reset``) found no unknown
+output after power-up or after any reset.
+
+Curves
+------
+
+.. figure:: transfer_inl.png
+
+   PULSE rate against shunt voltage after trim at each corner, and the distance of each point from the
+   line through the 1 mV and 50 mV points (model, ``make plots``).
+
+.. figure:: full_scale_temperature.png
+
+   Full-scale rate over temperature at the code trimmed at 27 C (model at the typical corner,
+   ``make plots``).
+
+.. figure:: integrator_core_layout.png
+
+   Layout of integrator_core, the two OTAs with their storage capacitors and the switch matrix
+   (``make layout-png``).

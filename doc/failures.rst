@@ -297,3 +297,38 @@ Planted fault on the drawn OTA
    corner), and the patch no longer applied once the wire loads left that file. The circuit fault now
    draws the one-shot's timing capacitor at a quarter of its area (0.87 us at the typical corner),
    caught by the one-shot width row.
+
+Model full scale 3% above the transistors
+   The model's first parameters (R, the window and C at the code from trim_array alone) gave about
+   103.4 kHz at code 23 and 50 mV at the typical corner, where the whole circuit gave 100.25 kHz. The
+   integrating capacitance measured from OUT to S with the core's switches in place is only 10.7 fF
+   above trim_array's, so C was not the cause. The OTA's finite unity-gain frequency in the integrating
+   connection (5.71 MHz at tt) lets S trail VP by slope/(2·pi·fu), about 1.1 mV on each ramp, a gain
+   error of 1/(2·pi·fu·R·C), about 2.3%. The model now takes fu and the open-loop gain from a block run
+   of the OTA in that connection, and the ping-pong handover (the idle OTA parked at the centre tap and
+   switched in about 1 us after the crossing) from the phase generator, which moved full scale by
+   another 0.4%. With the fu term set to 1 THz the model returned to 103.43 kHz.
+
+Model clamp and step
+   A smooth clamp on the model OTA's output leaked about 9 mV into its input and made the half periods
+   unequal, so the clamp is now exponential. A 20 ns step put the model's reversals on the step grid and
+   read full scale 0.14% high. The model runs with a 4 ns step at full scale, scaled up below 5 mV,
+   which agrees with a 1 ns step within 0.003%.
+
+Reversal gate edge ahead of the crossing
+   At the fast corner and 2 mV/us the window comparator trips at VL about 25 ns before OUT - VK crosses
+   its tap, so the model's delay deck found no gate edge after the crossing. The gate edges are now
+   taken from the start of each ramp.
+
+Calibration tap slow at the fast corner
+   At the fast corner the whole circuit on the calibration tap runs 2.20% slower than on the shunt path
+   after the logic's 2552/2500 window ratio (``signoff sim trimmed``, code 50), against +0.01% at tt and
+   +0.08% at slow. A candidate cause is the leak of the two shunt switches on A in calibration phase 1
+   (about 11.6 nA each out of A at ff and 85 C, with A near 41 mV and both shunt terminals at 0 V), of
+   which about 18% would reach S. It has not been confirmed by a run or mended, and the model does not
+   carry it.
+
+Icarus reports a known value as unknown
+   Icarus 13's ``$isunknown`` returned true for a fully known concatenation of the outputs, so the reset
+   test counted unknowns that were not there. The test reduces the outputs with ``^`` and compares the
+   result with ``1'bx`` instead.

@@ -34,8 +34,8 @@ successive-approximation search sets a six-bit capacitor trim against a 50 mV ta
 ## Results
 
 The figures below come from the sign-off run of CI (`bash .ci/run` on a clean clone) on this machine,
-except those marked (sim), which come from `signoff sim` runs of the same bench at that corner after the
-code search's trial runs were corrected to count from the third pulse. Whole-circuit benches and
+except those marked (sim), which come from `signoff sim` runs of the same bench at that corner on the
+present circuit, with the code searched on the model. Whole-circuit benches and
 `autozero` simulate the extracted integrator_core with the other blocks as schematics (transistors with
 junction areas and estimated wire loads). The block benches simulate schematics. The typical corner is
 tt at 1.2 V and 27 C, the slow corner ss at 1.08 V and -20 C with worst-case passives, and the fast
@@ -48,12 +48,15 @@ with its reason.
 | Full-scale rate, typical code 23 | 98 to 102 kHz | 100.28 kHz |  |  | full_scale_typical |
 | Supply current at full scale | 15 uA max | 12.43 uA |  |  | full_scale_typical |
 | PULSE width at full scale, code 23 | 1.5 to 4 us | 2.43 us |  |  | full_scale_typical |
-| Full-scale rate, searched code | 98 to 102 kHz | 100.25 kHz at code 23 (trial, sim) | - | 99.81 kHz at code 50 (trial, sim) | trimmed |
-| Rate at 25 mV, same code | 49 to 51 kHz | 50.16 kHz (sim) | - | 49.68 kHz (sim) | trimmed |
-| Residual delay, T(50 mV) - T(25 mV)/2 | 40 ns, magnitude | about +8 ns (sim) | - | about -46 ns (sim) | trimmed |
-| Calibration tap against the shunt path |  |  | - | -2.44% (sim) | trimmed |
-| Rate at 2.5 mV | 4.75 to 5.25 kHz | 5.02 kHz at code 23 (sim) | - | under 4.75 kHz, fewer than six pulses in 1.41 ms (sim) | low_input |
-| Supply sensitivity, 1.08 to 1.32 V | 1% max | - | - | stopped at the 30-minute run limit | supply_range |
+| Full-scale rate, the model's code | 98 to 102 kHz | 100.27 kHz at code 23 (sim) | 100.32 kHz at code 3 (sim) | 100.17 kHz at code 50 (sim) | trimmed |
+| Rate at 25 mV, same code | 49 to 51 kHz | 50.17 kHz (sim) | 50.36 kHz (sim) | 49.95 kHz (sim) | trimmed |
+| Reversal delay, OUT - VK at its tap to the switch gates | 100 ns max | 65.6 ns (sim) | 69.6 ns (sim) | 55.7 ns (sim) | trimmed |
+| PULSE width at full scale, the model's code | 1.5 to 4 us | 2.48 us (sim) | 3.40 us (sim) | 1.69 us (sim) | trimmed |
+| Residual delay, T(50 mV) - T(25 mV)/2 | 40 ns, magnitude | +7.0 ns (sim) | +39.4 ns (sim) | -27.3 ns (sim) | trimmed |
+| Model's residual delay against the transistors' | 10 ns, magnitude | -2.5 ns (sim) | -8.6 ns (sim) | +13.9 ns (sim) | trimmed |
+| Calibration tap against the shunt path |  | +0.01% (sim) | +0.08% (sim) | -2.20% (sim) | trimmed |
+| Rate at 2.5 mV | 4.75 to 5.25 kHz | 5.02 kHz at code 23 (sim) | 5.05 kHz at code 3 (sim) | - (missed pulses) | low_input |
+| Supply sensitivity, 1.08 to 1.32 V | 1% max | - (sim) | - (sim) | stopped at the 30-minute run limit | supply_range |
 | Residual offset A, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 13.7 uV |  |  | autozero |
 | Residual offset B, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 12.6 uV |  |  | autozero |
 | First valid pulse after a 10 us ramp (CAL_SEL at 265.5, 267.5, 265.5 us) | 200 us max | 22.3 us (sim) | 31.7 us (sim) | 15.2 us (sim) | startup |
@@ -73,9 +76,9 @@ with its reason.
 | Watchdog period | 1.2 to 4 ms | 2.32 ms | 3.38 ms | 1.42 ms | watchdog |
 | Input resistance change, -20 to 85 C | 0.2% budget | 0.009% | 0.192% | 0.191% | resistance_tc |
 | OTA A offset in the drawn core, no mismatch | 20 uV | -4.80 uV | -3.86 uV | -6.39 uV | core_offset (integrator_core.toml) |
-| INL, 16 model points after trim | 0.3% max (0.1% stretch) | 0.026% at code 23 (sim) | 0.161% at code 3 (sim) | 0.062% at code 50 (sim) | linearity |
+| INL, 16 model points after trim | 0.3% max (0.1% stretch) | 0.025% at code 23 (sim) | 0.150% at code 3 (sim) | 0.062% at code 50 (sim) | linearity |
 | Full-scale drift, trimmed at one end of -20 to 85 C and run at the other, model | 0.2% | 0.379% (sim) | 0.225% (sim) | 0.287% (sim) | drift |
-| Model against transistors at full scale, same code | 1% | +0.045% (model run against the trial above) |  | +0.32% (the same) | trimmed |
+| Model against transistors at full scale, same code | 1% max | +0.031% (sim) | +0.086% (sim) | -0.112% (sim) | trimmed |
 | Calibration time, model and logic, worst of three cases | 30 ms max | 27.2 ms (sim) | 28.1 ms (sim) | 26.5 ms (sim) | calibration |
 | Calibration bench failures | 0 | 0 (sim) | 0 (sim) | 0 (sim) | calibration |
 | Unknown outputs after reset, Icarus | 0 | 0 (sim) |  |  | logic_reset |
