@@ -98,8 +98,8 @@ The corners are tt at 1.2 V and 27 C, slow (ss, 1.08 V, -20 C, worst-case passiv
 1.32 V, 85 C, best-case passives). Each figure names the bench that made it and the kind of netlist it
 ran on. "Transistors" means the whole circuit with the drawn integrator_core extracted and every other
 block as a schematic with junction areas and estimated wire loads. "Model" means the Verilog-A model
-with its parameters measured on the blocks at that corner. Figures marked (sim) come from `signoff sim`
-runs of the bench at that corner. A dash marks a run that gave no figure, and every such gap and every
+with its parameters measured on the blocks at that corner. Every figure comes from the sign-off run of
+CI. A dash marks a run that gave no figure, and every such gap and every
 miss is explained under Open items.
 
 .. list-table::
@@ -114,7 +114,7 @@ miss is explained under Open items.
      - Bench, netlist
    * - Full-scale rate at 50 mV, typical code 23
      - 98 to 102 kHz
-     - 100.28 kHz
+     - 100.29 kHz
      -
      -
      - full_scale_typical, transistors
@@ -126,46 +126,52 @@ miss is explained under Open items.
      - full_scale_typical, transistors
    * - Full-scale rate at the code that the model picks
      - 98 to 102 kHz
-     - 100.27 kHz at code 23 (sim)
-     - 100.32 kHz at code 3 (sim)
-     - 100.17 kHz at code 50 (sim)
+     - 100.27 kHz at code 23
+     - 100.32 kHz at code 3
+     - 100.17 kHz at code 50
      - trimmed, transistors
    * - Rate at 25 mV, same code
      - 49 to 51 kHz
-     - 50.17 kHz (sim)
-     - 50.36 kHz (sim)
-     - 49.95 kHz (sim)
+     - 50.17 kHz
+     - 50.36 kHz
+     - 49.95 kHz
      - trimmed, transistors
    * - Reversal delay at full scale
      - 100 ns max
-     - 65.6 ns (sim)
-     - 69.6 ns (sim)
-     - 55.7 ns (sim)
+     - 65.6 ns
+     - 69.6 ns
+     - 55.7 ns
      - trimmed, transistors
    * - Rate at 2.5 mV
      - 4.75 to 5.25 kHz
-     - 5.02 kHz (sim)
-     - 5.05 kHz (sim)
+     - 5.02 kHz
+     - 5.05 kHz
      - \-
      - low_input, transistors
    * - INL from 1 to 50 mV after trim, 16 points
      - 0.3% max
-     - 0.025% (sim)
-     - 0.150% (sim)
-     - 0.062% (sim)
+     - 0.025%
+     - 0.150%
+     - 0.062%
      - linearity, model
    * - Full-scale drift from -20 to 85 C after one trim
      - 0.2%
-     - 0.379% (sim)
-     - 0.225% (sim)
-     - 0.287% (sim)
+     - 0.418%
+     - 0.261%
+     - 0.356%
      - drift, model
    * - Model against transistors at full scale
      - 1% max
-     - +0.031% (sim)
-     - +0.086% (sim)
-     - -0.112% (sim)
+     - +0.031%
+     - +0.086%
+     - -0.112%
      - trimmed, model and transistors
+   * - Full-scale change from 1.08 to 1.32 V at a fixed code
+     - 1% max
+     - \-
+     - \-
+     - 0.353%
+     - supply_range, transistors
    * - Residual offset of each OTA, mean and 3 sigma of 30 samples
      - 200 uV max
      - 13.7 and 12.6 uV
@@ -174,15 +180,15 @@ miss is explained under Open items.
      - autozero, transistors
    * - First valid pulse after a 10 us ramp
      - 200 us max
-     - 22.3 us (sim)
-     - 31.7 us (sim)
-     - 15.2 us (sim)
+     - 22.3 us
+     - 31.7 us
+     - 15.2 us
      - startup, transistors
    * - Calibration done after enable, worst of three cases
      - 30 ms max
-     - 27.2 ms (sim)
-     - 28.1 ms (sim)
-     - 26.5 ms (sim)
+     - 27.2 ms
+     - 28.1 ms
+     - 26.5 ms
      - calibration, model with the logic
    * - PULSE width
      - 1.5 to 4 us
@@ -215,10 +221,11 @@ lists each with its figures.
 * Calibration at the fast corner. On the transistors the calibration tap runs 2.2% slower than the shunt
   path at 85 C, so a calibration there would leave full scale about 2% high. The model does not carry
   the cause, a leak of the shunt switches during calibration, so the calibration bench does not see it.
-* Full-scale drift after one trim is 0.23 to 0.38% from -20 to 85 C against 0.2% (model). Most of it
-  comes from the OTA's bandwidth, which falls with temperature.
-* Supply sensitivity has no figure, because the whole-circuit runs stop with 'timestep too small' in the
-  window comparator's keeper loop.
+* Full-scale drift after one trim is 0.26 to 0.42% from -20 to 85 C against 0.2% (model). Most of it
+  comes from the OTA's bandwidth, which falls with temperature. The input resistance alone drifts by
+  0.26% at the fast corner, against its own 0.2% budget.
+* Supply sensitivity has no figure at the typical and slow corners, because the whole-circuit runs
+  stop with 'timestep too small' in the window comparator's keeper loop.
 * The window comparator decides in 56 to 77 ns against its 50 ns budget, its width error over mismatch
   is 3.5 mV at 3 sigma against 0.8 mV, and the handover comparator misses its trip over mismatch. The
   converter's own rows above meet their limits with these blocks, but the mismatch spread is not yet
@@ -232,7 +239,7 @@ Calibration logic
 ^^^^^^^^^^^^^^^^^
 
 The logic goes through the kit's stock OpenROAD flow on sg13g2_stdcell with a 1 MHz clock and a 5%
-derate (``make logic-flow``). In ``signoff sim logic_flow`` it routed with no violation and had a worst
+derate (``make logic-flow``). In the sign-off run of CI it routed with no violation and had a worst
 setup slack of 498.9 ns and a worst hold slack of 0.289 ns at the flow's slow corner, and 499.6 ns and
 0.122 ns at its fast corner. The global density rules of the kit's DRC deck are left out of that count,
 because they judge a whole die after fill. The Icarus reset test (``make logic-reset``) found no unknown

@@ -332,3 +332,17 @@ Icarus reports a known value as unknown
    Icarus 13's ``$isunknown`` returned true for a fully known concatenation of the outputs, so the reset
    test counted unknowns that were not there. The test reduces the outputs with ``^`` and compares the
    result with ``1'bx`` instead.
+
+Input resistance drift at the fast corner after the switch repair
+   After the calibration switch was repaired, ``resistance_tc`` gave 0.264% from -20 to 85 C at the fast
+   corner against the 0.2% budget, where it had given 0.191% (CI sign-off run). The deck holds the
+   input switch in shunt phase 1 and measures the current into S at each temperature. Operating-point
+   runs of the same deck showed that the old switch's leak at 85 C added current into S and hid part of
+   the drift of the passives at the best-case corner. With the new pair, and with its M-side device
+   removed altogether, the deck gives 0.264 to 0.286%, so the pair itself adds nothing. The length of
+   the rhigh section that balances the two coefficients was then varied with Rrest adjusted to hold
+   250 kOhm at tt. At 5.18 um the slow and fast corners drift by 0.186 and 0.264%, at 5.4 um by 0.267
+   and 0.201%, at 5.6 um by 0.342 and 0.144%, and at 4.9 um by 0.082 and 0.343%. The two corners move in
+   opposite directions, so the best single length (about 5.29 um) leaves about 0.225% at both, above
+   the budget. Meeting 0.2% needs a resistor pair whose coefficients track better over the wcs and bcs
+   corners, or a trim of full scale that follows temperature. Neither is built.

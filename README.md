@@ -33,9 +33,9 @@ successive-approximation search sets a six-bit capacitor trim against a 50 mV ta
 
 ## Results
 
-The figures below come from the sign-off run of CI (`bash .ci/run` on a clean clone) on this machine,
-except those marked (sim), which come from `signoff sim` runs of the same bench at that corner on the
-present circuit, with the code searched on the model. Whole-circuit benches and
+The figures below come from the sign-off run of CI (`bash .ci/run` on a clean clone) on this machine
+for the circuit with the repaired calibration switch and the model's code search, except those marked
+(sim), which come from `signoff sim` runs of the same bench at that corner. Whole-circuit benches and
 `autozero` simulate the extracted integrator_core with the other blocks as schematics (transistors with
 junction areas and estimated wire loads). The block benches simulate schematics. The typical corner is
 tt at 1.2 V and 27 C, the slow corner ss at 1.08 V and -20 C with worst-case passives, and the fast
@@ -45,22 +45,23 @@ with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Full-scale rate, typical code 23 | 98 to 102 kHz | 100.28 kHz |  |  | full_scale_typical |
+| Full-scale rate, typical code 23 | 98 to 102 kHz | 100.29 kHz |  |  | full_scale_typical |
 | Supply current at full scale | 15 uA max | 12.43 uA |  |  | full_scale_typical |
 | PULSE width at full scale, code 23 | 1.5 to 4 us | 2.43 us |  |  | full_scale_typical |
-| Full-scale rate, the model's code | 98 to 102 kHz | 100.27 kHz at code 23 (sim) | 100.32 kHz at code 3 (sim) | 100.17 kHz at code 50 (sim) | trimmed |
-| Rate at 25 mV, same code | 49 to 51 kHz | 50.17 kHz (sim) | 50.36 kHz (sim) | 49.95 kHz (sim) | trimmed |
-| Reversal delay, OUT - VK at its tap to the switch gates | 100 ns max | 65.6 ns (sim) | 69.6 ns (sim) | 55.7 ns (sim) | trimmed |
-| PULSE width at full scale, the model's code | 1.5 to 4 us | 2.48 us (sim) | 3.40 us (sim) | 1.69 us (sim) | trimmed |
-| Residual delay, T(50 mV) - T(25 mV)/2 | 40 ns, magnitude | +7.0 ns (sim) | +39.4 ns (sim) | -27.3 ns (sim) | trimmed |
-| Model's residual delay against the transistors' | 10 ns, magnitude | -2.5 ns (sim) | -8.6 ns (sim) | +13.9 ns (sim) | trimmed |
-| Calibration tap against the shunt path |  | +0.01% (sim) | +0.08% (sim) | -2.20% (sim) | trimmed |
-| Rate at 2.5 mV | 4.75 to 5.25 kHz | 5.02 kHz at code 23 (sim) | 5.05 kHz at code 3 (sim) | - (missed pulses) | low_input |
-| Supply sensitivity, 1.08 to 1.32 V | 1% max | - (sim) | - (sim) | stopped at the 30-minute run limit | supply_range |
+| Full-scale rate, the model's code | 98 to 102 kHz | 100.27 kHz at code 23 | 100.32 kHz at code 3 | 100.17 kHz at code 50 | trimmed |
+| Rate at 25 mV, same code | 49 to 51 kHz | 50.17 kHz | 50.36 kHz | 49.95 kHz | trimmed |
+| Reversal delay, OUT - VK at its tap to the switch gates | 100 ns max | 65.6 ns | 69.6 ns | 55.7 ns | trimmed |
+| PULSE width at full scale, the model's code | 1.5 to 4 us | 2.48 us | 3.40 us | 1.69 us | trimmed |
+| Residual delay, T(50 mV) - T(25 mV)/2 | 40 ns, magnitude | +7.0 ns | +39.4 ns | -27.3 ns | trimmed |
+| Model's residual delay against the transistors' | 10 ns, magnitude | -2.5 ns | -8.6 ns | +13.9 ns | trimmed |
+| Calibration tap against the shunt path |  | +0.01% | +0.08% | -2.20% | trimmed |
+| Rate at 2.5 mV | 4.75 to 5.25 kHz | 5.02 kHz at code 23 | 5.05 kHz at code 3 | - (missed pulses) | low_input |
+| Supply sensitivity, 1.08 to 1.32 V | 1% max | - | - | 0.353% | supply_range |
 | Residual offset A, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 13.7 uV |  |  | autozero |
 | Residual offset B, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 12.6 uV |  |  | autozero |
-| First valid pulse after a 10 us ramp (CAL_SEL at 265.5, 267.5, 265.5 us) | 200 us max | 22.3 us (sim) | 31.7 us (sim) | 15.2 us (sim) | startup |
-| Recovery, time to resume at 2.5 mV, 3 samples | 400 us max |  |  | 423.8 and 319.5 us, the third stopped at the run limit | recovery |
+| First valid pulse after a 10 us ramp (CAL_SEL at 265.5, 267.5, 265.5 us) | 200 us max | 22.3 us | 31.7 us | 15.2 us | startup |
+| Recovery, time to resume at 2.5 mV, 3 samples | 400 us max |  |  | 352.6 and 552.6 us, the third stopped at 4.23 ms | recovery |
+| Rate at 2.5 mV after recovery, 3 samples | 4.75 to 5.25 kHz |  |  | 3.26 and 5.02 kHz, the third stopped | recovery |
 | Integrator loop phase margin, codes 0, 32, 63 | 60 deg min | 74.1 deg | 73.4 deg | 66.9 deg | integrator_loop |
 | Nulling loop phase margin | 45 deg min | 88.4 deg | 88.1 deg | 87.8 deg | nulling_loop |
 | Bias settling, 10 us and 1 ms ramps | 50 us max | 0.24, 0 us | 0.46, 0 us | 0.16, 0 us | bias_startup |
@@ -71,18 +72,18 @@ with its reason.
 | Extra SLOPE edges with VK stepped back 9 mV | 0 | 0 | 0 | 0 | comparators_chatter |
 | Window width error at 50 mV | 0.8 mV | 0.08 mV | -0.06 mV | -0.64 mV | comparators_match |
 | Window width error, 3 sigma of 30 samples | 0.8 mV | 3.47 mV |  |  | comparators_match |
-| Handover trip over 30 samples | 10 mV | -34.9 to +43.7 mV, 4 without a trip |  |  | comparators_handover |
+| Handover trip over 30 samples | 10 mV | 14 of 30 samples without a trip |  |  | comparators_handover |
 | One-shot width | 1.5 to 4 us | 2.44 us | 3.42 us | 1.67 us | one_shot |
 | Watchdog period | 1.2 to 4 ms | 2.32 ms | 3.38 ms | 1.42 ms | watchdog |
-| Input resistance change, -20 to 85 C | 0.2% budget | 0.009% | 0.192% | 0.191% | resistance_tc |
+| Input resistance change, -20 to 85 C | 0.2% budget | 0.015% | 0.186% | 0.264% | resistance_tc |
 | OTA A offset in the drawn core, no mismatch | 20 uV | -4.80 uV | -3.86 uV | -6.39 uV | core_offset (integrator_core.toml) |
-| INL, 16 model points after trim | 0.3% max (0.1% stretch) | 0.025% at code 23 (sim) | 0.150% at code 3 (sim) | 0.062% at code 50 (sim) | linearity |
-| Full-scale drift, trimmed at one end of -20 to 85 C and run at the other, model | 0.2% | 0.379% (sim) | 0.225% (sim) | 0.287% (sim) | drift |
-| Model against transistors at full scale, same code | 1% max | +0.031% (sim) | +0.086% (sim) | -0.112% (sim) | trimmed |
-| Calibration time, model and logic, worst of three cases | 30 ms max | 27.2 ms (sim) | 28.1 ms (sim) | 26.5 ms (sim) | calibration |
-| Calibration bench failures | 0 | 0 (sim) | 0 (sim) | 0 (sim) | calibration |
-| Unknown outputs after reset, Icarus | 0 | 0 (sim) |  |  | logic_reset |
-| Flow violations; setup and hold slack at the flow's slow and fast corners, 5% derate | 0; 0 ns min | 0; slow 498.9 and 0.289 ns, fast 499.6 and 0.122 ns (sim) |  |  | logic_flow |
+| INL, 16 model points after trim | 0.3% max (0.1% stretch) | 0.025% at code 23 | 0.150% at code 3 | 0.062% at code 50 | linearity |
+| Full-scale drift, trimmed at one end of -20 to 85 C and run at the other, model | 0.2% | 0.418% | 0.261% | 0.356% | drift |
+| Model against transistors at full scale, same code | 1% max | +0.031% | +0.086% | -0.112% | trimmed |
+| Calibration time, model and logic, worst of three cases | 30 ms max | 27.2 ms | 28.1 ms | 26.5 ms | calibration |
+| Calibration bench failures | 0 | 0 | 0 | 0 | calibration |
+| Unknown outputs after reset, Icarus | 0 | 0 |  |  | logic_reset |
+| Flow violations; setup and hold slack at the flow's slow and fast corners, 5% derate | 0; 0 ns min | 0; slow 498.9 and 0.289 ns, fast 499.6 and 0.122 ns |  |  | logic_flow |
 
 The 1 mV run of design-review case S1 (`make one-millivolt`, outside CI) is recorded in
 `doc/design_review.rst`, and the block benches at the crossings of the ranges (`make crossings`) in
