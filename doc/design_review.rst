@@ -29,8 +29,8 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
      - R and the divider are both mostly rppd, so the ratio is fixed. The logic counts over 2552 cycles in
        place of 2500, and a last window keeps the nearer of the two final codes.
      - ``trimmed`` prints ``cal_error_pct`` at every corner. ``calibration`` runs the logic around the model
-       and fails when the final code is more than one from the model's best code. In ``signoff sim`` the
-       logic kept the model's best code (23 at tt, 3 at slow) in all three cases.
+       and fails when the final code is more than one from the model's best code. In the sign-off run of CI the
+       logic kept the model's best code (23 at tt, 3 at slow, 50 at fast) in all three cases.
    * - R3
      - At zero or reversed input OUT rests at a rail, the connected OTA is never swapped and its null decays,
        so a returning 2.5 mV load ramps the wrong way.
@@ -49,8 +49,8 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
      - serious
      - The bias resistor is rppd. The effective delay of all three terms is budgeted at 50 ns.
      - ``trimmed`` prints ``delay_ns`` and ``effective_delay_ns``. ``linearity`` runs the model at 16 inputs
-       after trim at every corner. In ``signoff sim`` the INL was 0.026% at tt, 0.161% at slow and 0.062%
-       at fast (model).
+       after trim at every corner. In the sign-off run of CI the INL was 0.025% at tt, 0.150% at slow and
+       0.062% at fast (model).
    * - R6
      - With EN tied to VDD no reset edge arrives, and on a slow ramp the search decides bits below 1.08 V.
      - serious
@@ -58,15 +58,16 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
        implausible count and saturates its counters.
      - ``startup`` ties EN to VDD. ``calibration`` runs the logic around the model on 10 us and 10 ms ramps
        with EN tied to VDD and with a 20 us EN pulse at 6 ms. In ``signoff sim`` calibration was done
-       after 27.2 ms at tt and 28.1 ms at slow (the 10 ms ramp in both) with no failure.
+       after 27.2, 28.1 and 26.5 ms at the typical, slow and fast corners (the 10 ms ramp is the worst
+       case) with no failure, in the sign-off run of CI.
    * - R7
      - An rhigh input resistor drifts by 11% over temperature and needs a trim range that six bits cannot give.
      - serious
      - R is rppd with an rhigh section whose coefficient cancels the rppd's.
      - ``resistance_tc`` at every corner, and ``drift`` on the model (trimmed at -20 C and run at 85 C, and
-       the reverse). The resistance alone moves by 0.008% at tt, but the model drifts by 0.225 to 0.379%
-       over the corners against 0.2%, mostly through the OTA's bandwidth (see R16). It stays in
-       ``signoff/pending``.
+       the reverse). In the sign-off run of CI the resistance alone moves by 0.015, 0.186 and 0.264% at
+       the typical, slow and fast corners, and the model drifts by 0.418, 0.261 and 0.356%, mostly
+       through the OTA's bandwidth (see R16). Both rows miss 0.2% and stay in ``signoff/pending``.
    * - R8
      - Handover hysteresis lets each OTA integrate unequal distances up and down, which leaves a first-order
        offset term at 2.5 mV.
@@ -167,5 +168,5 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
      - The model carries the OTA's unity-gain frequency at each temperature.
      - ``drift`` on the model, with the OTA's unity-gain frequency measured at each temperature (6.10 and
        5.39 MHz at -20 and 85 C at tt). The term 1/(2·pi·fu·R·C) is about 2.3% of full scale, and its
-       change with temperature gives most of the 0.38% drift at tt. The finding stands: the row
+       change with temperature gives most of the 0.42% drift at tt. The finding stands: the row
        ``full_scale_drift`` is in ``signoff/pending``, and no fix is built.
