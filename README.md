@@ -144,5 +144,5 @@ is a ratio of like resistors, and R·C is trimmed to a constant, so k·R·C is t
 | `benches/` | ngspice decks and the command benches (`trimmed.py`, `low_input.py`, `delay_terms.py`, the model's `model.py`, `linearity.py` and `drift.py`, the calibration bench `calibration.py` around the model, and the logic's `logic_reset.sh` and `logic_flow.sh`) |
 | `measure/` | Pulse-rate, first-valid-pulse and INL measurement, with tests in `tests/` |
 | `signoff/` | The models configuration (`fount_tally.toml`), the drawn core's analog configuration (`integrator_core.toml`), the locked limits and the pending list |
-| `sweeps/` | Runs too long for CI: the crossings of the ranges (`make crossings`), 1 mV at the fast corner (`make one-millivolt`) and the delay terms (`make delay-terms`) |
+| `sweeps/` | Runs too long for CI: the crossings of the ranges (`make crossings`), 1 mV at the fast corner (`make one-millivolt`), the delay terms (`make delay-terms`) and the model's full scale over temperature, which `make plots` draws with the linearity points into the datasheet's plots (`doc/plots.py`) |
 | `doc/` | The datasheet, design review, design failures, the crossings record and the plots |
