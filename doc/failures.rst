@@ -287,8 +287,15 @@ PULSE misses falling SLOPE edges at the fast corner
    edges of SLOPE (two of seven in one run, at 131.5 and 1322.9 us), although SLOPE switched in under
    1 ns. With too few pulses the low_input bench's measure finds no twelfth edge and gives no figure.
    The one-shot alone at the fast corner fires on both edges, with an edge pulse of 1.4 to 1.8 ns
-   against a timing capacitor of about 170 fF to discharge, so its margin looks thin. The cause is not
-   found yet, and no fix is built.
+   against a timing capacitor of about 170 fF to discharge, so its margin looks thin.
+
+   The same fast 2.5 mV deck, run to 140 us with the one-shot's nodes saved, shows the cause at the
+   falling edge at 131.5 us. The simulator took one step of 1.5 ns across the edge, and in that step
+   SLOPE fell and all four delay stages switched, so no time point had SLOPE low with the delayed copy
+   still high, and EDGE reached only 71 mV. At the fast corner the four stages switch within about
+   1.5 ns, so the edge pulse lasts about 1 ns, shorter than the steps that the solver takes there. The
+   pulse also leaves little margin for discharging the timing capacitor on silicon. The fix is a longer
+   delay chain, so that the edge pulse lasts several nanoseconds at the fast corner. It is not built yet.
 
 Planted fault on the drawn OTA
    The planted fault that moved the OTA's compensation resistor to the output device's gate patched
