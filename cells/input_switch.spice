@@ -33,7 +33,7 @@ XMC4 T50 P2C VP VSS sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRC A M VSS rppd w=0.5u l=90u ; 45.8 kOhm at tt
 
 * Rrest, an rhigh section whose -2300 ppm/K cancels the rppd drift, then rppd to VK
-XRH1 M N1 VSS rhigh w=0.5u l=5.18u ; 17 kOhm, sets the drift from -20 to 85 C equal at the wcs and bcs corners (0.19%)
+XRH1 M N1 VSS rhigh w=0.5u l=5.18u ; 17 kOhm against the rppd drift, leaves 0.19% at wcs and 0.26% at bcs from -20 to 85 C
 XRR1 N1 N2 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
 XRR2 N2 N3 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
 XRR3 N3 N4 VSS rppd w=0.5u l=98.2u ; 50 kOhm unit
