@@ -9,7 +9,7 @@ export KLAYOUT_PATH
 
 OPENVAF ?= openvaf
 
-.PHONY: all logic layout model layout-png plots sim test signoff crossings one-millivolt delay-terms logic-reset logic-flow clean
+.PHONY: all logic layout model layout-png plots sim test signoff crossings one-millivolt delay-terms transfer logic-reset logic-flow clean
 
 all: logic layout model
 
@@ -49,6 +49,14 @@ crossings: logic layout
 # Run 1 mV over one whole period at the fast corner (outside CI)
 one-millivolt: logic layout
 	$(SIGNOFF) sim sweeps/long.toml one_millivolt --corner fast
+
+# Run the whole circuit at seven inputs at each corner against the model (outside CI),
+# writing build/transfer_CORNER.txt; every corner runs even when one has a stopped run
+transfer: logic layout model
+	status=0; for corner in tt slow fast; do \
+		$(SIGNOFF) sim sweeps/long.toml transfer --corner $$corner || status=1; \
+		cp build/signoff/long.sim.transfer/spec/transfer/$$corner/transfer.txt build/transfer_$$corner.txt || status=1; \
+	done; exit $$status
 
 # Break the delay at each reversal into its terms (outside CI), CORNER=tt by default
 delay-terms: logic layout

@@ -193,6 +193,16 @@ let width = wa*1e6
 echo "pulse_width_us = $&width"
 """
 
+HALVES_MEASURES = """
+meas tran tm when v(pulse)=0.6 rise={middle}
+let first_half = {half}/(tm-ta)/1000
+let second_half = {half}/(tb-tm)/1000
+let halves = 100*(second_half/first_half - 1)
+echo "first_half_khz = $&first_half"
+echo "second_half_khz = $&second_half"
+echo "halves_pct = $&halves"
+"""
+
 DELAY_MEASURES = """
 let excess = v(xdut.out) - v(xdut.vk) - v(xdut.t500)
 meas tran tgate when v(xdut.xin.p1s)={half} rise=3
@@ -213,12 +223,21 @@ def trim_sources(code, vdd):
     return "\n".join(lines)
 
 
-def converter_deck(env, code, input_mv, cal, first=3, pulses=6, stop_us=None, delay=False, saves="", extra=""):
+def converter_deck(env, code, input_mv, cal, first=4, pulses=8, stop_us=None, delay=False, saves="", extra=""):
+    """Whole-circuit deck that counts pulses first to first + pulses.
+
+    A pulse comes at each half period, so the window holds whole periods, and a window of two
+    periods or more also gives the rate over each of its halves.
+    """
+    if pulses % 2:
+        raise BenchError("a window of %d pulse intervals does not hold whole periods" % pulses)
     vdd = env["vdd"]
     half_period_us = 10.0 * FULL_SCALE_MV / input_mv
     if stop_us is None:
         stop_us = 30.0 + half_period_us * (first + pulses) * 1.15
     measures = RATE_MEASURES.format(first=first, last=first + pulses, count=pulses)
+    if pulses % 4 == 0:
+        measures += HALVES_MEASURES.format(middle=first + pulses // 2, half=pulses // 2)
     if delay:
         measures += DELAY_MEASURES.format(half=vdd / 2)
     return CONVERTER_DECK.format(
@@ -228,6 +247,15 @@ def converter_deck(env, code, input_mv, cal, first=3, pulses=6, stop_us=None, de
 
 def report(name, value):
     print("%s = %.6g" % (name, value), flush=True)
+
+
+def report_halves(runs):
+    """Print each run's change from the first to the second half of its window, then the largest."""
+    changes = {}
+    for name, figures in runs.items():
+        changes[name] = need(figures, "halves_pct", name)
+        report("%s_halves_pct" % name, changes[name])
+    report("settled_pct", max(changes.values(), key=abs))
 
 
 def progress(text):

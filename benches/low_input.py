@@ -24,6 +24,8 @@ def main():
     })
     converter.report("code", code)
     converter.report("pulse_khz", converter.need(runs["low_input"], "pulse_khz", "low_input"))
+    if options.pulses % 4 == 0:
+        converter.report_halves(runs)
 
 
 if __name__ == "__main__":

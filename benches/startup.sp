@@ -45,19 +45,17 @@ RT0 t0_s t0 1k
 
 .options method=gear reltol=1e-4 chgtol=3e-16
 * Limit the step to 20 ns, since 100 ns steps across a comparator edge stopped runs with
-* "timestep too small" at random edges.
-.tran 100n 280u 0 20n
+* "timestep too small" at random edges. The run ends before the logic's 256 us wait does, so the
+* code in force is the logic's reset code throughout; logic_release shows the wait's end.
+.tran 100n 140u 0 20n
 .control
 save v(pulse) v(ready) v(cs) v(vdd)
 run
 
-* supply and logic milestones
+* supply milestone
 meas tran tready when v(ready)=0.6 rise=1
-meas tran tsel when v(cs)=0.6 rise=1
 let ready_us = tready*1e6
-let sel_us = tsel*1e6
 echo "ready_us = $&ready_us"
-echo "cal_sel_us = $&sel_us"
 
 * waveforms for the first-valid-pulse measurement
 wrdata pulse.txt v(pulse)

@@ -40,17 +40,22 @@ save v(pulse)
 * run at 1.08 V
 run
 meas tran ta when v(pulse)=0.6 rise=4
+meas tran tm when v(pulse)=0.6 rise=8
 meas tran tb when v(pulse)=0.6 rise=12
 let period_low = (tb-ta)/8
+let halves_low = 100*((tm-ta)/(tb-tm) - 1)
 set low = "$&period_low"
+set low_halves = "$&halves_low"
 
 * run at 1.32 V
 alterparam vsup=1.32
 reset
 run
 meas tran tc when v(pulse)=0.6 rise=4
+meas tran tn when v(pulse)=0.6 rise=8
 meas tran td when v(pulse)=0.6 rise=12
 let period_high = (td-tc)/8
+let halves_high = 100*((tn-tc)/(td-tn) - 1)
 
 let change = abs(100*($low/period_high - 1))
 let rate_low = 1e-3/$low
@@ -58,5 +63,15 @@ let rate_high = 1e-3/period_high
 echo "low_supply_khz = $&rate_low"
 echo "high_supply_khz = $&rate_high"
 echo "change_pct = $&change"
+
+* second half of each window against its first, whole periods each, the larger change
+let halves_low = $low_halves
+echo "low_supply_halves_pct = $&halves_low"
+echo "high_supply_halves_pct = $&halves_high"
+let settled = halves_low
+if abs(halves_high) gt abs(halves_low)
+  let settled = halves_high
+end
+echo "settled_pct = $&settled"
 .endc
 .end

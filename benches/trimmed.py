@@ -48,6 +48,7 @@ def main():
     converter.report("model_delay_error_ns", model_delay - effective_ns)
     converter.report("cal_error_pct", 100.0 * (tap * WINDOW_RATIO / full - 1.0))
     converter.report("pulse_width_us", converter.need(runs["full_scale"], "pulse_width_us", "full_scale"))
+    converter.report_halves(runs)
 
 
 if __name__ == "__main__":
