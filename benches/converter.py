@@ -180,6 +180,8 @@ CPL pulse 0 100f
 save v(pulse) v(slope) v(xdut.out) v(xdut.vk) v(xdut.t500) v(xdut.xin.p1s) i(VDD) {saves}
 run
 {measures}
+* time points and CPU time of the run, for the CI budget
+rusage all
 .endc
 """
 

@@ -51,5 +51,8 @@ let isup = -iavg*1e6
 echo "supply_ua = $&isup"
 let width = w1*1e6
 echo "pulse_width_us = $&width"
+
+* time points and CPU time of the run, for the CI budget
+rusage all
 .endc
 .end

@@ -48,5 +48,8 @@ let resume = (tp1 - 6.01e-3)*1e6
 let rate = 2/(tp3 - tp1)/1000
 echo "resume_us = $&resume"
 echo "pulse_khz = $&rate"
+
+* time points and CPU time of the run, for the CI budget
+rusage all
 .endc
 .end

@@ -60,5 +60,8 @@ echo "ready_us = $&ready_us"
 * waveforms for the first-valid-pulse measurement
 wrdata pulse.txt v(pulse)
 wrdata cal_sel.txt v(cs)
+
+* time points and CPU time of the run, for the CI budget
+rusage all
 .endc
 .end

@@ -73,5 +73,8 @@ if abs(halves_high) gt abs(halves_low)
   let settled = halves_high
 end
 echo "settled_pct = $&settled"
+
+* time points and CPU time of the run, for the CI budget
+rusage all
 .endc
 .end

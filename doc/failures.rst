@@ -353,3 +353,13 @@ Input resistance drift at the fast corner after the switch repair
    opposite directions, so the best single length (about 5.29 um) leaves about 0.225% at both, above
    the budget. Meeting 0.2% needs a resistor pair whose coefficients track better over the wcs and bcs
    corners, or a trim of full scale that follows temperature. Neither is built.
+
+PULSE lost under a relaxed relative tolerance
+   To find what the solver's tolerances cost, ``full_scale_typical`` was run at tt with reltol = 1e-3
+   (and the default charge tolerance) in place of reltol = 1e-4 and chgtol = 3e-16. The run took 98 s of
+   CPU and 7,545 accepted time points against 425 s and 25,709, but gave no rate: SLOPE reversed every
+   10 us as it should and the integrator's triangle was sound, yet PULSE rose only once, in the first
+   microseconds. The one-shot's edge pulse of about 1 ns was again shorter than the solver's steps
+   across a SLOPE edge, as in the entry above. A relaxed tolerance therefore waits for a one-shot whose
+   edge pulse a bias current sets, and for the comparison of figures that every bench with changed
+   tolerances needs.
