@@ -14,7 +14,7 @@ CPULSE pulse 0 100f
 
 .options method=gear reltol=1e-4 chgtol=3e-16
 .control
-save v(vdd) v(slope) v(pulse) i(vos)
+save v(vdd) v(slope) v(pulse) v(xos.edge) i(vos)
 tran 5n 68u 0 20n
 let half = 0.5 * mean(v(vdd))
 
@@ -32,6 +32,19 @@ if abs(width_fall - 2.75) gt abs(width_rise - 2.75)
   let width = width_fall
 end
 echo "width_us = $&width"
+
+* edge pulse on the internal node, shorter of the two edges
+meas tran edge_rise_start when v(xos.edge)=$&half rise=1 td=19.9u
+meas tran edge_rise_end when v(xos.edge)=$&half fall=1 td=19.9u
+meas tran edge_fall_start when v(xos.edge)=$&half rise=1 td=27.9u
+meas tran edge_fall_end when v(xos.edge)=$&half fall=1 td=27.9u
+let edge_rise = (edge_rise_end - edge_rise_start) * 1e9
+let edge_fall = (edge_fall_end - edge_fall_start) * 1e9
+let edge_pulse = edge_rise
+if edge_fall lt edge_rise
+  let edge_pulse = edge_fall
+end
+echo "edge_pulse_ns = $&edge_pulse"
 
 * count edges after which PULSE did not rise exactly once, eight edges from 4 us
 let n = length(time)
