@@ -31,6 +31,11 @@ let tmax = ramp / 400
 if tmax > 0.5e-6
   let tmax = 0.5e-6
 end
+
+* take longer steps on the 10 ms ramp, a third of a millivolt of supply
+if ramp > 2e-3
+  let tmax = ramp / 4000
+end
 tran $&tmax $&stop 0 $&tmax
 let tail = stop - 10e-6
 
@@ -57,6 +62,10 @@ let t_low = ramp * 0.3 / v(vdd)[length(time) - 1]
 meas tran t_ready when ready_margin=0 rise=1 td=$&t_low
 meas tran ready_vdd find v(vdd) at=$&t_ready
 echo "ready_vdd_v = $&ready_vdd"
+
+* READY rise after the start of the ramp
+let ready_rise = t_ready * 1e6
+echo "ready_rise_us = $&ready_rise"
 
 * count READY rises above 0.3 V
 let high = (ready_margin gt 0) * (v(vdd) gt 0.3)

@@ -27,22 +27,41 @@ XMST4 VBP X STN VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.2
 XMST5 STN EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; no start-up current while disabled
 XCST X VDD cap_cmim w=5.8u l=5.8u ; holds X high through the supply ramp until the core runs
 
-* supply sense
-XMSN0 ZP X VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; no sense current until the core runs, or while disabled
-XMSN1 Z VBN ZP VDD sg13_lv_pmos w=0.15u l=35u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; strong inversion, gate on VBN adds a falling Vgs against its rising overdrive
-XMSN2C Z VCN ZS VSS sg13_lv_nmos w=0.25u l=4u as=0.085p ad=0.085p ps=1.18u pd=1.18u ; cascode for a sharp trip
-XMSN2 ZS VBN VSS VSS sg13_lv_nmos w=1.6u l=2u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 40 nA sense current
-XMSN3 ZS VBN HYS VSS sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; 10 nA more while READY is low, for hysteresis
-XMSN4 HYS ZN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; hysteresis switch
-XMSN5 Z X VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keeps READY low until the core has started, long for a low threshold
+* supply sense, VDD less about eight times RS against an NMOS threshold above RS
+XRT VDD STAP VDD rppd w=0.5u l=12920u ; 6.7 MOhm, with XRH the drop; n-well on VDD, so the drop holds on a fast ramp
+XRH STAP SENSE VDD rppd w=0.5u l=650u ; 5% of the drop, the hysteresis
+XMH SENSE ABOVE STAP VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; shorts most of XRH once the trip is passed, so the decision regenerates; long, so SENSE settles over nanoseconds
+XMRR SENSE VBN RSR VSS sg13_lv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; copy of XMN2, degenerated like it, so it sinks the core current with little mismatch
+XRR RSR VSS VSS rppd w=0.5u l=1950u ; copy of XR1
+XMT1 TRIP SENSE RSR VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; XMN1's current density, so XMRR's drain sits near XMN2's at the trip
+XMT2 TRIP VBP VDD VDD sg13_lv_pmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 6 nA
 
-* READY buffer
-XMB1 ZN Z VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long PMOS, low leakage while Z sits below VDD
-XMB2 ZN Z VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; short NMOS, low threshold for Z and little leakage at low supply
-XMB3 RP X VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; READY pull-up, gated off while the core has not started
-XMB4 READY ZN RP VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; READY pull-up, on once Z has tripped
-XMB5 READY X VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; X follows the supply at power-up and holds READY low
-XMB6 READY ZN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; READY pull-down while Z has not tripped
+* hold the sense at VSS until the core starts
+XMQ1 SENSE X SX VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, its leak at 85 C stays far below the core current
+XMQ2 SX ENP VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; no current through the resistor while disabled
+XMQ3 ENP ENN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum inverter, keeps the sense's edges off EN
+XMQ4 ENP ENN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum inverter, keeps the sense's edges off EN
+
+* decision
+XMS1 ABOVE TRIP VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L=1u limits the crowbar current on a slow trip
+XMS2 ABOVE TRIP VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; L=1u limits the crowbar current on a slow trip
+XMS3 BELOW ABOVE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum inverter
+XMS4 BELOW ABOVE VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum inverter
+
+* drop established, so that a weak core cannot pass for a high supply
+XMC1 OK SENSE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; needs about 0.3 to 0.5 V of drop, below the 0.6 V of the slow corner
+XMC2 OK VBN VSS VSS sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a sixteenth of the core current
+XMC3 OK X VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; low until the core starts
+XMC4 OKB OK VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum inverter
+XMC5 OKB OK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum inverter
+
+* READY once the core runs, the drop is there and the supply is above the trip
+XMR1 RP1 X VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; three in series drive the logic input
+XMR2 RP2 OKB RP1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; three in series drive the logic input
+XMR3 READY BELOW RP2 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; three in series drive the logic input
+XMR4 READY BELOW VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum pull-down
+XMR5 READY X VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum pull-down
+XMR6 READY OKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum pull-down
 
 * outputs
 XMO1C IB_OTAA VCN DO1 VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; cascode, same as the diode so DO1 sits at VBN
@@ -64,6 +83,9 @@ XW2 VCN VSS cparasitic c=10f
 XW3 VBP VSS cparasitic c=5f
 XW4 RS VSS cparasitic c=5f
 XW5 X VSS cparasitic c=2f
-XW6 Z VSS cparasitic c=2f
-XW7 ZN VSS cparasitic c=2f
+XW6 SENSE VSS cparasitic c=2f
+XW7 TRIP VSS cparasitic c=2f
+XW8 ABOVE VSS cparasitic c=1f
+XW9 RSR VSS cparasitic c=2f
+XW10 OK VSS cparasitic c=1f
 .ends bias
