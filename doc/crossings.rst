@@ -43,16 +43,26 @@ extracted integrator core. Each ran as a single nominal sample.
      - fast_hot_low
      - slow_passives_bcs
      - fast_passives_wcs
-   * - READY trip on the 10 us ramp (1.03 V)
-     - 1.077 V *
+   * - READY's static trip, 1 ms and 10 ms ramps (0.90 to 1.03 V)
+     - 0.980, 0.973 V
+     - 0.951, 0.951 V
+     - 0.986, 0.981 V
+     - 0.945, 0.946 V
+   * - READY on the 10 us ramp (1.03 V)
+     - 0.996 V
+     - 0.756 V
      - 0.997 V
-     - 1.080 V *
-     - 0.952 V
+     - 0.604 V
+   * - READY's rise after the start of the 10 us ramp (30 us)
+     - 7.54 us
+     - 7.00 us
+     - 9.23 us
+     - 4.57 us
    * - Bias settling (50 us)
-     - 0.26 us
-     - 0.21 us
-     - 0.55 us
-     - 0.23 us
+     - 0.05 us
+     - 0 us
+     - 0 us
+     - 0 us
    * - Window comparator decision (50 ns)
      - 69.7 ns *
      - 58.1 ns *
@@ -84,10 +94,15 @@ extracted integrator core. Each ran as a single nominal sample.
      - 86.6 deg
      - 89.2 deg
    * - One-shot width (1.5 to 4 us), missed pulses (0)
-     - 4.16 us *, 0
-     - 1.37 us *, 0
-     - 2.26 us, 0
-     - 2.37 us, 0
+     - 3.39 us, 0
+     - 1.90 us, 0
+     - 2.41 us, 0
+     - 2.35 us, 0
+   * - One-shot edge pulse (10 ns)
+     - 103.1 ns
+     - 34.2 ns
+     - 77.8 ns
+     - 57.6 ns
    * - Input resistance drift, -20 to 85 C (0.2%)
      - 0.202% *
      - 0.204% *
@@ -108,9 +123,14 @@ Every block kept working at every crossing: the bias started, the comparators de
 at both rails, both loops kept their margins, the one-shot gave one pulse for each edge and the watchdog
 swapped. The misses are listed in ``signoff/pending`` under keys of the form ``crossing_*``.
 
-The one-shot's width and the watchdog's period follow the supply, because each compares a ramp from a
-bias current against a threshold near half supply, so the high supply at the cold slow corner and the low
-supply at the hot fast corner stretch and shrink them past their ranges. The input resistance's drift
+The bias and one-shot rows come from a later run of the same two benches on the rebuilt supply sense and
+one-shot (``signoff sim sweeps/crossings.toml bias_startup`` and ``one_shot``, one crossing at a time).
+The other rows were not rerun. The one-shot now takes both its ramp current and its threshold from the
+bias, so its width no longer follows the supply. On the 10 us ramp READY rises before the supply reaches
+its static trip at the hot fast crossings, because the sense's drop is still forming there (see the
+design failures). The watchdog's period still follows the supply, because it compares a ramp from a
+bias current against a threshold near half supply, so the high supply at the cold slow corner and the
+low supply at the hot fast corner stretch and shrink it past its range. The input resistance's drift
 depends on the ratio of the rhigh and rppd sheet resistances, which the kit moves together at its
 corners. Where the passives' corner is the opposite of the transistors', the drift reaches 0.28 to 0.30%.
 That case has not been analysed further.

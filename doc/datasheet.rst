@@ -5,7 +5,7 @@ fount-tally measures the current in a low-side shunt and turns it into pulses th
 It integrates the shunt voltage on an auto-zeroed integrator and gives one pulse on PULSE for every
 half period of the integrator's triangle, at 2 kHz per mV of shunt voltage (100 kHz at 50 mV). Each
 pulse therefore stands for a fixed charge through the shunt. The IP runs from the always-on 1.2 V rail on
-IHP SG13G2, draws about 12.4 uA at full scale, and trims its own scale against your 0.6 V reference after
+IHP SG13G2, draws about 12.5 uA at full scale, and trims its own scale against your 0.6 V reference after
 every power-up.
 
 Operation
@@ -63,7 +63,7 @@ Ports
      - Enable, active high. Low resets the logic and turns the bias off
    * - PULSE
      - output
-     - One pulse of about 2.4 us for each half period of the triangle
+     - One pulse of about 2.9 us for each half period of the triangle
    * - CAL_DONE
      - output
      - High once the trim code is set
@@ -72,8 +72,9 @@ Power-up and enable
 -------------------
 
 You can tie EN to VDD. The logic stays in reset until EN is high and the bias has raised READY, which
-happens once its current has started and VDD is above about 1.0 V, and the reset is released
-synchronously to CLK. The search then starts after 256 us. If you pull EN low, the bias turns off, the
+happens once its current has started and VDD is above 0.94 to 0.99 V, and the reset is released
+synchronously to CLK. READY falls again about 25 mV lower. On a supply ramp of 10 us READY can rise
+before the supply reaches that level, at 0.6 V or more at 85 C, while the bias is still settling. The search then starts after 256 us. If you pull EN low, the bias turns off, the
 logic resets and CAL_DONE falls, and the next rise of EN runs the whole calibration again. A count outside
 150 to 350 during the search restarts it once. A second such count leaves CAL_DONE low, which tells your
 fuel gauge that the scale could not be set (for example with VREF missing).
@@ -99,8 +100,9 @@ The corners are tt at 1.2 V and 27 C, slow (ss, 1.08 V, -20 C, worst-case passiv
 ran on. "Transistors" means the whole circuit with the drawn integrator_core extracted and every other
 block as a schematic with junction areas and estimated wire loads. "Model" means the Verilog-A model
 with its parameters measured on the blocks at that corner. Every figure comes from the sign-off run of
-CI. A dash marks a run that gave no figure, and every such gap and every
-miss is explained under Open items.
+CI, except the full-scale rate at code 23, the supply current and the PULSE width, which come from
+``signoff sim`` runs of the same benches after the one-shot and READY's supply sense were rebuilt. A
+dash marks a run that gave no figure, and every such gap and every miss is explained under Open items.
 
 .. list-table::
    :header-rows: 1
@@ -114,13 +116,13 @@ miss is explained under Open items.
      - Bench, netlist
    * - Full-scale rate at 50 mV, typical code 23
      - 98 to 102 kHz
-     - 100.29 kHz
+     - 100.28 kHz
      -
      -
      - full_scale_typical, transistors
    * - Supply current at full scale
      - 15 uA max
-     - 12.43 uA
+     - 12.49 uA
      -
      -
      - full_scale_typical, transistors
@@ -192,9 +194,9 @@ miss is explained under Open items.
      - calibration, model with the logic
    * - PULSE width
      - 1.5 to 4 us
-     - 2.44 us
-     - 3.42 us
-     - 1.67 us
+     - 2.86 us
+     - 3.43 us
+     - 1.88 us
      - one_shot, schematic
    * - Watchdog swap period
      - 1.2 to 4 ms
@@ -216,8 +218,9 @@ The following characteristics are not met yet, or have no figure at some corner.
 lists each with its figures.
 
 * Rate at 2.5 mV at the fast corner. The half periods are right after the calibration switch was
-  repaired (5.04 kHz in a plain whole-circuit deck), but the one-shot drops some falling SLOPE edges at
-  that corner, so the bench finds too few pulses. Until it is mended, a gauge at 85 C can miss counts.
+  repaired (5.04 kHz in a plain whole-circuit deck), but the one-shot dropped some falling SLOPE edges at
+  that corner, so the bench found too few pulses. The one-shot has since been rebuilt with an edge
+  pulse of 34 ns or more at every corner, and the 2.5 mV run has not been repeated with it.
 * Calibration at the fast corner. On the transistors the calibration tap runs 2.2% slower than the shunt
   path at 85 C, so a calibration there would leave full scale about 2% high. The model does not carry
   the cause, a leak of the shunt switches during calibration, so the calibration bench does not see it.
@@ -230,10 +233,11 @@ lists each with its figures.
   is 3.5 mV at 3 sigma against 0.8 mV, and the handover comparator misses its trip over mismatch. The
   converter's own rows above meet their limits with these blocks, but the mismatch spread is not yet
   covered by a whole-circuit run.
-* READY trips at 1.063 V at the slow corner on a 10 us ramp, above its 1.03 V budget but below the
-  1.08 V supply minimum.
 * The recovery samples at the fast corner and the model's residual delay at the fast corner (13.9 ns
   from the transistors' against 10 ns) are open.
+* With the rebuilt supply sense in the bias, the comparators bench stops with 'timestep too small' at
+  the slow corner, inside the window comparator's decision, so the comparator figures at that corner
+  above come from the run before the change.
 
 Calibration logic
 ^^^^^^^^^^^^^^^^^

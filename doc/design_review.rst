@@ -92,16 +92,18 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
      - READY's trip is budgeted below 1.03 V, and the start-up bench fails unless CAL_SEL rises after the
        256 us wait, which needs READY and a released reset.
      - ``bias_startup`` (``ready_vdd_v``), ``startup`` (``cal_sel_us``), every corner. In the sign-off run on the schematic, CAL_SEL rises at
-       265.5 to 267.5 us at every corner, but READY trips at 1.063 V on the 10 us ramp at the slow
-       corner, above the budget, and stays in ``signoff/pending``.
+       265.5 to 267.5 us at every corner. After the supply sense was rebuilt, READY's static trip is
+       0.944 to 0.979 V at the three corners and 0.948 to 1.002 V over 30 mismatch samples at the slow
+       corner, and it rises at 0.997 V on the 10 us ramp at the slow corner (``signoff sim``,
+       schematic). The start-up bench has not been rerun with it.
    * - S3
      - A PULSE of about 1 us, set by a current into a capacitor, can shrink to 0.75 us, and a gauge that
        samples it on the 1 MHz clock misses about one pulse in four.
      - serious
      - PULSE is 1.5 to 4 us wide at every corner.
      - ``one_shot`` (width, missed pulses), ``trimmed`` (``pulse_width_us``), ``full_scale_typical``.
-       In the sign-off run on the schematic the one-shot gives 1.67 to 3.42 us over the corners with no
-       missed pulse.
+       After the one-shot was rebuilt, ``signoff sim`` of ``one_shot`` on the schematic gives 1.88 to
+       3.43 us over the corners and 1.90 to 3.39 us at the crossings, with no missed pulse.
    * - R9
      - At the typical corner the first circuit's delay per reversal, T(50 mV) - T(25 mV)/2, was 114 ns
        and bent the transfer curve by about 0.53% of full scale against the 0.3% limit.

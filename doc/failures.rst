@@ -353,3 +353,60 @@ Input resistance drift at the fast corner after the switch repair
    opposite directions, so the best single length (about 5.29 um) leaves about 0.225% at both, above
    the budget. Meeting 0.2% needs a resistor pair whose coefficients track better over the wcs and bcs
    corners, or a trim of full scale that follows temperature. Neither is built.
+
+One-shot rebuilt on a bias-current edge and threshold
+   The one-shot's edge pulse came from four inverters of L = 1 um and lasted about 1 ns at the fast
+   corner, and its width compared a ramp from the bias against an inverter's threshold near half supply,
+   so it reached 4.16 and 1.37 us at two crossings. Each SLOPE edge is now delayed by 12.5 nA from
+   IB_OS charging a gate, which gives an edge pulse of 34 to 103 ns over the corners and crossings, and
+   the ramp ends where sixteen units of a reference device, at the reference's current, turn off, UT ln
+   16 above VSS. The width is then C UT ln 16 over a current from IB_OS, 1.88 to 3.43 us
+   (``signoff sim`` of ``one_shot`` at the corners and crossings, schematic). Three faults were met on
+   the way. The detector's 32 um2 gate pulled its reference VA down by 0.1 V at each edge, so VA has
+   150 fF and the detector a smaller gate. Copies of 0.5/2 um mirrored from a single 4/2 um diode carried
+   1.11 to 1.36 times their share over the corners, so the diode is now eight 0.5/2 um fingers, like the
+   copies.
+   The operating point found a second state with PULSE high and the ramp at VDD, which held PULSE until
+   the next edge and counted as a missed pulse, so a device from the ramp to VA now ends a pulse once
+   the ramp stands well above its threshold.
+
+READY's static trip over mismatch
+   The first threshold sense sank its drop current through four 0.5/8 um devices mirrored from a diode of
+   the same size, fed by a PMOS copy of the core current. Its trip at the slow corner spread by 35 mV
+   (one sigma) over 30 mismatch samples, and one sample stayed above 1.08 V, because a weak-inversion
+   mirror of 4 um2 devices mismatches by about 8% (30 seeded samples of one pair). A sink copied
+   straight from VBN set the trip 0.15 V high at the fast corner, where XMN1 runs below 4 UT of drain
+   voltage and every saturated copy carries about 10% more. The sink is now a copy of XMN2 with a copy
+   of R1, degenerated like the core, and the threshold device sits on its source at XMN1's current
+   density. The trip spreads by 12 mV over 30 samples at the slow corner (0.948 to 1.002 V on the 1 ms
+   and 10 ms ramps).
+
+READY on the 10 us ramp
+   The 6.9 MOhm drop resistor carries about 300 fF at each end, so its drop takes about 2 us to form
+   once the core starts. With its n-well on VSS the sense lagged the 10 us ramp by about 0.25 V. With the
+   well on VDD it leads instead, and READY rose at 0.33 V at the fast corner, where the core starts at
+   0.35 V. The sense is now held at VSS until the core starts, and READY also waits until the drop
+   exceeds a PMOS threshold (0.3 to 0.5 V), so on the 10 us ramp it rises at 0.60 to 0.76 V at the fast
+   corner and its crossings and at 0.84 to 1.00 V elsewhere. The early rise at the fast corner is left
+   as it is, because the static trip holds on the 1 ms and 10 ms ramps and the logic's 256 us wait
+   starts from READY.
+
+READY decks stopping with 'timestep too small'
+   Several forms of the sense stopped ``bias_startup`` with 'timestep too small', most naming en: a
+   CMOS Schmitt stage on the trip that flipped at 0.38 V in mismatch samples at the slow corner, a
+   device gated by EN on the sense's hold switch, a hysteresis current switched onto the sense, and a
+   0.3/0.13 um switch that shorted 5% of the drop within a nanosecond. A plain inverter follows the trip
+   now, the hold switch is gated by a buffered copy of EN, and the hysteresis switch is 0.15/4 um, so
+   the sense settles over nanoseconds. With these, 60 mismatch runs at the slow corner and 120 seeded
+   runs of a copy of the deck at the three corners ran to their end. Two devices of the sense were first
+   named XMP1 and XMP2 like the core's mirror; ngspice raised no error for the kit's devices and
+   simulated all four.
+
+Block benches that stop after the bias change
+   With the new sense the watchdog bench stopped at 6.70 ms at the typical corner, naming xbias.vcn,
+   inside the watchdog's own threshold stage while every node of the bias stood still. Each of five
+   small changes to the bias let it run, and it runs with the hold switch at L = 4 um (2.33, 3.38 and
+   1.43 ms at the three corners). The comparators bench stops at 27 us at the slow corner in the window
+   comparator (vwin#branch), after an operating point that failed and fell back to a transient one. The
+   previous bias with an inert 6.7 MOhm branch added stops at the same point, so the window comparator's
+   decision at that corner is one small change away from stopping. It is not mended.

@@ -45,9 +45,9 @@ with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Full-scale rate, typical code 23 | 98 to 102 kHz | 100.29 kHz |  |  | full_scale_typical |
-| Supply current at full scale | 15 uA max | 12.43 uA |  |  | full_scale_typical |
-| PULSE width at full scale, code 23 | 1.5 to 4 us | 2.43 us |  |  | full_scale_typical |
+| Full-scale rate, typical code 23 (sim) | 98 to 102 kHz | 100.28 kHz |  |  | full_scale_typical |
+| Supply current at full scale (sim) | 15 uA max | 12.49 uA |  |  | full_scale_typical |
+| PULSE width at full scale, code 23 (sim) | 1.5 to 4 us | 2.83 us |  |  | full_scale_typical |
 | Full-scale rate, the model's code | 98 to 102 kHz | 100.27 kHz at code 23 | 100.32 kHz at code 3 | 100.17 kHz at code 50 | trimmed |
 | Rate at 25 mV, same code | 49 to 51 kHz | 50.17 kHz | 50.36 kHz | 49.95 kHz | trimmed |
 | Reversal delay, OUT - VK at its tap to the switch gates | 100 ns max | 65.6 ns | 69.6 ns | 55.7 ns | trimmed |
@@ -64,8 +64,11 @@ with its reason.
 | Rate at 2.5 mV after recovery, 3 samples | 4.75 to 5.25 kHz |  |  | 3.26 and 5.02 kHz, the third stopped | recovery |
 | Integrator loop phase margin, codes 0, 32, 63 | 60 deg min | 74.1 deg | 73.4 deg | 66.9 deg | integrator_loop |
 | Nulling loop phase margin | 45 deg min | 88.4 deg | 88.1 deg | 87.8 deg | nulling_loop |
-| Bias settling, 10 us and 1 ms ramps | 50 us max | 0.24, 0 us | 0.46, 0 us | 0.16, 0 us | bias_startup |
-| READY trip on the 10 us ramp | 1.03 V budget | 1.006 V | 1.063 V | 1.009 V | bias_startup |
+| Bias settling, 10 us and 1 ms ramps (sim) | 50 us max | 0, 0 us | 0.01, 0 us | 0, 0 us | bias_startup |
+| READY on the 10 us ramp (sim) | 1.03 V max | 0.838 V | 0.997 V | 0.684 V | bias_startup |
+| READY's static trip, 1 ms and 10 ms ramps (sim) | 0.90 to 1.03 V | 0.950, 0.944 V | 0.979, 0.973 V | 0.951, 0.951 V | bias_startup |
+| READY's static trip, 30 mismatch samples on both ramps (sim) | 0.90 to 1.03 V |  | 0.948 to 1.002 V |  | bias_startup |
+| READY's rise after the start of a 10 us ramp (sim) | 30 us max | 6.99 us | 9.24 us | 5.18 us | bias_startup |
 | Window comparator decision at 40 mV/us | 50 ns budget | 65.6 ns | 76.6 ns | 56.3 ns | comparators |
 | Window trips, high and low | 10 mV | 2.4, -0.6 mV | 1.5, 2.4 mV | 1.5, 0.6 mV | comparators |
 | Handover trip and hysteresis | 10 mV, 0 to 10 mV | 0.5, 5.6 mV | 0.3, 7.9 mV | 0.5, 5.0 mV | comparators |
@@ -74,8 +77,9 @@ with its reason.
 | Window width error at 50 mV | 0.8 mV | 0.08 mV | -0.06 mV | -0.64 mV | comparators_match |
 | Window width error, 3 sigma of 30 samples | 0.8 mV | 3.47 mV |  |  | comparators_match |
 | Handover trip over 30 samples | 10 mV | 14 of 30 samples without a trip |  |  | comparators_handover |
-| One-shot width | 1.5 to 4 us | 2.44 us | 3.42 us | 1.67 us | one_shot |
-| SLOPE edges without exactly one PULSE | 0 | 0 | 0 | 0 | one_shot |
+| One-shot width (sim) | 1.5 to 4 us | 2.86 us | 3.43 us | 1.88 us | one_shot |
+| One-shot edge pulse (sim) | 10 ns min | 64.1 ns | 102.6 ns | 41.7 ns | one_shot |
+| SLOPE edges without exactly one PULSE (sim) | 0 | 0 | 0 | 0 | one_shot |
 | Watchdog period | 1.2 to 4 ms | 2.32 ms | 3.38 ms | 1.42 ms | watchdog |
 | Input resistance change, -20 to 85 C | 0.2% budget | 0.015% | 0.186% | 0.264% | resistance_tc |
 | OTA A offset in the drawn core, no mismatch | 20 uV | -4.80 uV | -3.86 uV | -6.39 uV | core_offset (integrator_core.toml) |
