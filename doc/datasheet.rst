@@ -226,10 +226,9 @@ lists each with its figures.
   0.26% at the fast corner, against its own 0.2% budget.
 * Supply sensitivity has no figure at the typical and slow corners, because the whole-circuit runs
   stop with 'timestep too small' in the window comparator's keeper loop.
-* The window comparator decides in 56 to 77 ns against its 50 ns budget, its width error over mismatch
-  is 3.5 mV at 3 sigma against 0.8 mV, and the handover comparator misses its trip over mismatch. The
-  converter's own rows above meet their limits with these blocks, but the mismatch spread is not yet
-  covered by a whole-circuit run.
+* The window comparator decides in 56 to 77 ns against its 50 ns budget, and its width error over
+  mismatch is 3.5 mV at 3 sigma against 0.8 mV. The converter's own rows above meet their limits with
+  these blocks, but the mismatch spread is not yet covered by a whole-circuit run.
 * READY trips at 1.063 V at the slow corner on a 10 us ramp, above its 1.03 V budget but below the
   1.08 V supply minimum.
 * The recovery samples at the fast corner and the model's residual delay at the fast corner (13.9 ns

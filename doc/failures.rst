@@ -192,8 +192,40 @@ Handover comparator over mismatch
    NMOS loads, cross-coupled at 0.8, 75 nA tails). In 30 mismatch samples at the typical corner
    (``comparators_handover``) 14 samples made no trip within 50 mV of the tap. Among the others the
    centre lay within -35 to +44 mV and the hysteresis reached 58 mV, against limits of 10 mV. The input
-   devices and followers (1/0.5 um, 3.1 mV sigma each) also give more than 6 mV of offset sigma on their
-   own. The comparator is unchanged apart from its output stage and stays open.
+   devices and followers (1/0.5 um, 3.1 mV sigma each) also give more than 6 mV of offset sigma on
+   their own.
+
+   The comparator was rebuilt with 2/8 um input devices and a first stage with no positive feedback.
+   Each side's load is a long NMOS sink that carries 90% of the side's current, from a reference that
+   runs through a replica of an input device, and a small diode that carries the rest and sets the
+   common mode. Three other forms were tried first. A mirror-loaded first stage into a PMOS second
+   stage could not lift its output past the source of that stage's own pair (0.53 V against the Schmitt
+   trigger's threshold). Adding a third stage made it work, but its high-impedance nodes saturated and
+   recovered slowly, so the hysteresis read 16 mV at the mismatch bench's 10 mV/us. Diode-and-sink
+   loads with a gain stage and a latch read 7 mV, but over 30 samples the centre had a sigma of 4.1 mV
+   (-6.5 to +11.0 mV). Runs with mismatch on one group of devices at a time put most of it in the 0.5/1
+   um second-stage loads, the 0.15/8 um diodes and the sinks, whose reference was also about 15% high
+   because a single 1 um wide device is stronger per um than the 4 um bias diode. Unit fingers (``ng``)
+   for every mirror, larger second-stage devices, 125 nA tails and a 75 nA latch brought it to the
+   figures below.
+
+   With ``signoff sim comparators_handover --corner tt --samples 30`` every sample trips within -5.37
+   to +5.35 mV of the tap with 6.78 to 8.18 mV of hysteresis at 10 mV/us (schematic). About 5.6 mV of
+   that hysteresis is the delay of the gain chain at that slope, and about 1.6 mV is the latch's own
+   trip. The ``comparators`` bench at 4 mV/us gives a centre of -0.09, -0.24 and -0.17 mV with 3.8, 4.9
+   and 3.2 mV of hysteresis at the typical, slow and fast corners. The comparator draws 0.668 uA at the
+   typical corner against 0.604 uA before.
+
+Comparators bench stopped at a source corner
+   With the new handover comparator the ``comparators`` deck stopped at 27 us with 'timestep too small'
+   (5e-21 s) at every corner, naming vhand#branch, vvl#branch or vvh#branch from one variant to the
+   next. Neither comparator was switching there. OUT's source has a corner at 27 us, and ngspice
+   reached it on maximum steps and accepted a point 0.8e-18 s short of it. No tolerance, iteration
+   limit (itl4 up to 1000) or integration method helped, a different output or maximum step did, and
+   even a handover comparator reduced to its bias diode stopped the run while the old one did not, so
+   the step history decides it and the circuit does not. Moving that one corner to 27.0005 us let the
+   three variants tried run at every corner. Other stops at a source corner may have the same cause,
+   and they have not been checked.
 
 Comparator Q crawling through the first inverter
    Q of each comparator is a high-impedance node that falls slowly through the first inverter's
@@ -201,7 +233,8 @@ Comparator Q crawling through the first inverter
    has a 20 nA keeper from S1 back onto Q (about 1 ns of delay, no extra edge in
    ``comparators_chatter``). The handover's fourth stage carries only about 12 nA. A 5 nA keeper there
    raised its hysteresis to 12.2 mV at the slow corner, so its first inverter became a Schmitt trigger
-   instead (hysteresis 5.6, 7.9 and 5.0 mV at the typical, slow and fast corners).
+   instead (hysteresis 5.6, 7.9 and 5.0 mV at the typical, slow and fast corners). The rebuilt
+   handover comparator has neither, because its latch switches the output stage's current in full.
 
 Reversal delay measured from the wrong crossing
    The trimmed bench printed a reversal delay of about 20 us at every corner. At each top reversal

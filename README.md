@@ -68,12 +68,12 @@ with its reason.
 | READY trip on the 10 us ramp | 1.03 V budget | 1.006 V | 1.063 V | 1.009 V | bias_startup |
 | Window comparator decision at 40 mV/us | 50 ns budget | 65.6 ns | 76.6 ns | 56.3 ns | comparators |
 | Window trips, high and low | 10 mV | 2.4, -0.6 mV | 1.5, 2.4 mV | 1.5, 0.6 mV | comparators |
-| Handover trip and hysteresis | 10 mV, 0 to 10 mV | 0.5, 5.6 mV | 0.3, 7.9 mV | 0.5, 5.0 mV | comparators |
+| Handover trip and hysteresis | 10 mV, 0 to 10 mV | -0.09, 3.8 mV (sim) | -0.24, 4.9 mV (sim) | -0.17, 3.2 mV (sim) | comparators |
 | Wrong decisions with OUT at either rail, both comparators | 0 | 0 | 0 | 0 | comparators |
 | Extra SLOPE edges with VK stepped back 9 mV | 0 | 0 | 0 | 0 | comparators_chatter |
 | Window width error at 50 mV | 0.8 mV | 0.08 mV | -0.06 mV | -0.64 mV | comparators_match |
 | Window width error, 3 sigma of 30 samples | 0.8 mV | 3.47 mV |  |  | comparators_match |
-| Handover trip over 30 samples | 10 mV | 14 of 30 samples without a trip |  |  | comparators_handover |
+| Handover trip and hysteresis over 30 samples | 10 mV, 0 to 10 mV | -5.37 to +5.35 mV, 6.78 to 8.18 mV (sim) |  |  | comparators_handover |
 | One-shot width | 1.5 to 4 us | 2.44 us | 3.42 us | 1.67 us | one_shot |
 | SLOPE edges without exactly one PULSE | 0 | 0 | 0 | 0 | one_shot |
 | Watchdog period | 1.2 to 4 ms | 2.32 ms | 3.38 ms | 1.42 ms | watchdog |
