@@ -94,15 +94,21 @@ XC1 X1 VSS cap_cmim w=21u l=21u ; 0.66 pF load sets the delay
 XMN2 X2 X1 VSS VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; second slow stage
 XMP2 X2 X1 VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; second slow stage
 XC2 X2 VSS cap_cmim w=21u l=21u ; 0.66 pF load sets the delay
-XMN3 X3 X2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; squares the slow edge
-XMP3 X3 X2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; squares the slow edge
+
+* Schmitt trigger on the slow edge
+* X2 swings rail to rail after two inverting stages, so the trigger's threshold only moves the
+* delay. Its feedback devices act on the stack's middle nodes, so X3 snaps with no keeper on it.
+* The devices are 2 um long to limit the current through the stack while X2 crawls past it.
+XMP3 SP X2 VDD VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; upper half of the pull-up
+XMP3B X3 X2 SP VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; lower half of the pull-up
+XMP3F SP X3 VSS VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; feedback, lowers the threshold for a falling X2
+XMN3 SN X2 VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; lower half of the pull-down
+XMN3B X3 X2 SN VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; upper half of the pull-down
+XMN3F SN X3 VDD VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; feedback, raises the threshold for a rising X2
 XMN4 Y X3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; output, minimum
 XMP4 Y X3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; output, minimum
-
-* Hold X3 from the output with a weak keeper, so that the squaring stage snaps once it starts to move
-* instead of crawling through its high-gain region on the slow edge of X2.
-XMK1 X3 Y VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, W/L a fifteenth of the squaring stage
-XMK2 X3 Y VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper, W/L a fifteenth of the squaring stage
 XW3 X3 VSS cparasitic c=1f
 XW4 Y VSS cparasitic c=1f
+XW5 SP VSS cparasitic c=0.5f
+XW6 SN VSS cparasitic c=0.5f
 .ends phase_generator_dwell

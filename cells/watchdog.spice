@@ -38,10 +38,16 @@ XMRA1 RAMPA RA RSA VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u
 XMRA2 RSA RA VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; reset stack, low leakage into the ramp
 XMSA1 SCHA RAMPA VDD VDD sg13_lv_pmos w=0.15u l=13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 2 um2 of gate, its tunnelling stays below 0.6 nA at 85 C
 XMSA2 SCHA RAMPA VSS VSS sg13_lv_nmos w=0.15u l=13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; threshold near 0.45 V, tracks the supply
-XMFA1 SCHA UA FA VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; positive feedback snaps the threshold stage
-XMFA2 FA RAB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; feedback off while the timer is held empty
-XMTAP UA SCHA VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long devices, the input moves slowly
-XMTAN UA SCHA VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long devices, the input moves slowly
+
+* Schmitt trigger after the threshold stage's gain
+* Its feedback acts on the stack's middle nodes, so SCHA carries no keeper and the timer empties
+* against nothing but the threshold stage. Long devices keep the current low while SCHA crawls.
+XMTAP PA SCHA VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; upper half of the pull-up
+XMTAPB UA SCHA PA VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; lower half of the pull-up
+XMTAPF PA UA VSS VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; feedback, lowers the threshold for a falling SCHA
+XMTAN NA SCHA VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; lower half of the pull-down
+XMTANB UA SCHA NA VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; upper half of the pull-down
+XMTANF NA UA VDD VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; feedback, raises the threshold for a rising SCHA
 XMVAP UBA UA VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; one more stage gives the latch a sharp edge
 XMVAN UBA UA VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; one more stage gives the latch a sharp edge
 
@@ -56,10 +62,12 @@ XMRB1 RAMPB RB RSB VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u
 XMRB2 RSB RB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; reset stack, low leakage into the ramp
 XMSB1 SCHB RAMPB VDD VDD sg13_lv_pmos w=0.15u l=13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; threshold stage, as timer A
 XMSB2 SCHB RAMPB VSS VSS sg13_lv_nmos w=0.15u l=13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; threshold stage, as timer A
-XMFB1 SCHB UB FB VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; positive feedback, as timer A
-XMFB2 FB RBB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; feedback off while the timer is held empty
-XMTBP UB SCHB VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long channel, slow logic node
-XMTBN UB SCHB VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long channel, slow logic node
+XMTBP PB SCHB VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; Schmitt trigger, as timer A
+XMTBPB UB SCHB PB VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; Schmitt trigger, as timer A
+XMTBPF PB UB VSS VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; Schmitt feedback, as timer A
+XMTBN NB SCHB VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; Schmitt trigger, as timer A
+XMTBNB UB SCHB NB VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; Schmitt trigger, as timer A
+XMTBNF NB UB VDD VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; Schmitt feedback, as timer A
 XMVBP UBB UB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; logic gate, minimum size
 XMVBN UBB UB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; logic gate, minimum size
 
@@ -171,6 +179,8 @@ XW52 RAMPB VSS cparasitic c=3f
 XW53 SCHB VSS cparasitic c=1f
 XW54 UB VSS cparasitic c=1f
 XW55 UBB VSS cparasitic c=1f
-XW56 FA VSS cparasitic c=1f
-XW57 FB VSS cparasitic c=1f
+XW56 PA VSS cparasitic c=0.5f
+XW57 NA VSS cparasitic c=0.5f
+XW58 PB VSS cparasitic c=0.5f
+XW59 NB VSS cparasitic c=0.5f
 .ends watchdog

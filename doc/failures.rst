@@ -236,6 +236,25 @@ Comparator Q crawling through the first inverter
    instead (hysteresis 5.6, 7.9 and 5.0 mV at the typical, slow and fast corners). The rebuilt
    handover comparator has neither, because its latch switches the output stage's current in full.
 
+Keeper in the swap dwell
+   The swap dwell's squaring stage was held by a weak inverter from its own output, a keeper on the
+   node that crawls while the dwell's second slow stage passes its threshold. It is now a CMOS Schmitt
+   trigger whose feedback devices act on the middle nodes of its stacks, with 2 um long devices to
+   limit the current through the stack. With minimum-length devices the trigger drew 45 nA more than
+   the old stage in a 25 us run with two HAND edges at the typical corner, and with 2 um devices 40 nA
+   less. In that run (a plain deck as the model's swap deck builds it) the owner changes 1067, 1335 and
+   938 ns after the HAND edge at the typical, slow and fast corners, against 1008, 1340 and 879 ns
+   before, and X3 switches within 13 ns.
+
+Keeper on the watchdog's threshold node
+   Each watchdog timer's threshold stage (0.15/13 um, on the ramp) fed SCHA, and a minimum NMOS gated
+   by the next inverter's output pulled SCHA down once it started to fall, a keeper on a
+   high-impedance node that had to be switched off while the timer was emptied. The next stage is now
+   a CMOS Schmitt trigger of 0.15/4 um devices after the threshold stage's gain, and the pull-down and
+   its enable are gone. ``signoff sim watchdog`` gives 2.33, 3.38 and 1.43 ms at the typical, slow and
+   fast corners (2.32, 3.38 and 1.42 ms before), no early toggles, the same toggle counts, and 0.260,
+   0.191 and 0.470 uA (0.258, 0.191 and 0.452 uA before).
+
 Reversal delay measured from the wrong crossing
    The trimmed bench printed a reversal delay of about 20 us at every corner. At each top reversal
    OUT - VK crosses its tap twice: once on the ramp, and once more just after the switches move, because

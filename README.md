@@ -76,7 +76,7 @@ with its reason.
 | Handover trip and hysteresis over 30 samples | 10 mV, 0 to 10 mV | -5.37 to +5.35 mV, 6.78 to 8.18 mV (sim) |  |  | comparators_handover |
 | One-shot width | 1.5 to 4 us | 2.44 us | 3.42 us | 1.67 us | one_shot |
 | SLOPE edges without exactly one PULSE | 0 | 0 | 0 | 0 | one_shot |
-| Watchdog period | 1.2 to 4 ms | 2.32 ms | 3.38 ms | 1.42 ms | watchdog |
+| Watchdog period | 1.2 to 4 ms | 2.33 ms (sim) | 3.38 ms (sim) | 1.43 ms (sim) | watchdog |
 | Input resistance change, -20 to 85 C | 0.2% budget | 0.015% | 0.186% | 0.264% | resistance_tc |
 | OTA A offset in the drawn core, no mismatch | 20 uV | -4.80 uV | -3.86 uV | -6.39 uV | core_offset (integrator_core.toml) |
 | INL, 16 model points after trim | 0.3% max (0.1% stretch) | 0.025% at code 23 | 0.150% at code 3 | 0.062% at code 50 | linearity |
