@@ -12,13 +12,14 @@ VVH vh 0 0.5
 VVC vc 0 0.3
 
 * integrator output and reference input through 1 kOhm, 40 mV/us ramps with slow passes at each tap
-* The corner after the VH pass sits 0.5 ns past 27 us. At 27 us ngspice reached it on maximum steps,
-* landed 0.8e-18 s short of it and stopped with 'timestep too small'.
+* Each 2.25 us move to a rest level after a slow pass ends 0.5 ns late. With the round times ngspice
+* reached the corner at 27 us (and at 80.005 us at the cold crossing) on maximum steps, landed 0.8e-18 s
+* short of it and stopped with 'timestep too small'.
 VOUTSRC out_src 0 PWL(0u 0 3u 0 10.25u 0.29 15.25u 0.31 19.75u 0.49 24.75u 0.51
 + 27.0005u 0.6 28u 0.6 35.25u 0.31 40.25u 0.29 44.75u 0.11 49.75u 0.09
-+ 52u 0 53u 0 53.005u 0.05 56.005u 0.05 63.255u 0.34 68.255u 0.36
-+ 72.755u 0.54 77.755u 0.56 80.005u 0.65 81.005u 0.65 88.255u 0.36 93.255u 0.34
-+ 97.755u 0.16 102.755u 0.14 105.005u 0.05 106.005u 0.05 106.01u 0.46 107.51u 0.46
++ 52.0005u 0 53u 0 53.005u 0.05 56.005u 0.05 63.255u 0.34 68.255u 0.36
++ 72.755u 0.54 77.755u 0.56 80.0055u 0.65 81.005u 0.65 88.255u 0.36 93.255u 0.34
++ 97.755u 0.16 102.755u 0.14 105.0055u 0.05 106.005u 0.05 106.01u 0.46 107.51u 0.46
 + 109.51u 0.54 110.01u 0.54 110.015u 0.14 111.515u 0.14 113.515u 0.06 114.015u 0.06
 + 114.02u 0.51 115.52u 0.51 117.52u 0.59 118.02u 0.59 118.025u 0.19 119.525u 0.19
 + 121.525u 0.11 122.025u 0.11 122.03u 0 125.03u 0 125.035u 0.65 127.035u 0.65

@@ -2,8 +2,9 @@
 .subckt handover_comparator VDD VSS OUT VP VC IB HAND HAND_N
 
 * bias mirror
-* Every mirror device is built from 1 um by 16 um fingers at 25 nA each, so the ratios hold
-* against the narrow-width effect, which makes a single 1 um device about 15% stronger per um.
+* The tails, the sink reference and the stage currents are built from 1 um by 16 um fingers at 25 nA
+* each, so the ratios hold against the narrow-width effect, which makes a single 1 um device about 15%
+* stronger per um than a wide one.
 XMB0 IB IB VDD VDD sg13_lv_pmos w=4u l=16u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; diode on the 100 nA bias input, four unit fingers
 XMTA SA IB VDD VDD sg13_lv_pmos w=5u l=16u ng=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; tail of the OUT pair, 125 nA
 XMTB SB IB VDD VDD sg13_lv_pmos w=5u l=16u ng=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; tail of the VP pair, matched to XMTA
@@ -11,7 +12,7 @@ XMTB SB IB VDD VDD sg13_lv_pmos w=5u l=16u ng=5 as=1.7p ad=1.7p ps=10.68u pd=10.
 * level shift for the VP pair, matched followers
 XMF1 VPS IB VDD VDD sg13_lv_pmos w=2u l=32u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; follower bias, 25 nA, 64 um2 so the two shifts match
 XMF3 GNS IB VDD VDD sg13_lv_pmos w=2u l=32u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; follower bias, matched to XMF1
-XMF2 VSS VP VPS VPS sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; follower, lifts VP by about 0.4 V to near the OUT pair's level
+XMF2 VSS VP VPS VPS sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; follower, lifts VP to near the OUT pair's level
 XMF4 VSS VSS GNS GNS sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; follower on VSS, matched to XMF2
 
 * input pairs, each in its own well
@@ -31,7 +32,7 @@ XMR2 NR NR VSS VSS sg13_lv_nmos w=0.6u l=32u ng=2 as=0.204p ad=0.204p ps=1.88u p
 * on the static node NR, so their large area adds no capacitance to N1 and N2.
 XMS1 N1 NR VSS VSS sg13_lv_nmos w=2.7u l=32u ng=9 as=0.918p ad=0.918p ps=6.08u pd=6.08u ; nine fingers, 112.5 nA, 86 um2 for 0.4 mV sigma
 XMS2 N2 NR VSS VSS sg13_lv_nmos w=2.7u l=32u ng=9 as=0.918p ad=0.918p ps=6.08u pd=6.08u ; matched to XMS1
-XMD1 N1 N1 VSS VSS sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; small diode, its mismatch is divided by the stage's gain; long enough to keep the sinks saturated at the fast corner
+XMD1 N1 N1 VSS VSS sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; small diode, its mismatch divided by the stage's gain, 12 um long to lift N1 for the sinks at the fast corner
 XMD2 N2 N2 VSS VSS sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matched to XMD1
 
 * second stage, small gain

@@ -224,8 +224,11 @@ Comparators bench stopped at a source corner
    limit (itl4 up to 1000) or integration method helped, a different output or maximum step did, and
    even a handover comparator reduced to its bias diode stopped the run while the old one did not, so
    the step history decides it and the circuit does not. Moving that one corner to 27.0005 us let the
-   three variants tried run at every corner. Other stops at a source corner may have the same cause,
-   and they have not been checked.
+   three variants tried run at every corner. The cold crossing (ss, 1.32 V, -20 C) then stopped the
+   same way at 80.005 us, the end of the same 2.25 us move to a rest level after the VH pass with VP at
+   50 mV, so each of the four such moves now ends 0.5 ns late, and the deck runs at the three corners
+   and that crossing. Other stops at a source corner may have the same cause, and they have not been
+   checked.
 
 Comparator Q crawling through the first inverter
    Q of each comparator is a high-impedance node that falls slowly through the first inverter's
