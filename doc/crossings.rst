@@ -4,7 +4,9 @@ Crossings of the ranges
 The block benches were run once at four corners that cross the specification's ranges, outside CI, with
 ``make crossings`` (``sweeps/crossings.sh`` on the configuration ``sweeps/crossings.toml``). Every figure
 below is from the schematic blocks with their estimated wire loads, and the autozero bench uses the
-extracted integrator core. Each ran as a single nominal sample.
+extracted integrator core. Each ran as a single nominal sample. The handover and watchdog rows come from
+later runs of ``comparators`` and ``watchdog`` alone on the same configuration, after the handover
+comparator was rebuilt and the watchdog's threshold became a Schmitt trigger.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -64,10 +66,10 @@ extracted integrator core. Each ran as a single nominal sample.
      - 2.0, 4.0 mV
      - 2.7, -2.3 mV
    * - Handover trip and hysteresis (10 mV)
-     - 0.8, 7.2 mV
-     - 0.4, 5.3 mV
-     - 0.3, 7.2 mV
-     - 0.5, 5.6 mV
+     - -0.13, 4.9 mV
+     - -0.15, 3.2 mV
+     - -0.27, 4.5 mV
+     - -0.23, 3.5 mV
    * - Wrong decisions at the rails (0)
      - 0
      - 0
@@ -94,10 +96,10 @@ extracted integrator core. Each ran as a single nominal sample.
      - 0.284% *
      - 0.297% *
    * - Watchdog period (1.2 to 4 ms)
-     - 4.13 ms *
-     - 1.19 ms *
+     - 4.14 ms *
+     - 1.198 ms *
      - 2.16 ms
-     - 2.13 ms
+     - 2.15 ms
    * - Residual offsets A and B, no mismatch (200 uV)
      - -4.5, -4.5 uV
      - -6.7, -6.8 uV
