@@ -45,9 +45,9 @@ with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Full-scale rate, typical code 23 | 98 to 102 kHz | 100.29 kHz |  |  | full_scale_typical |
-| Supply current at full scale | 15 uA max | 12.43 uA |  |  | full_scale_typical |
-| PULSE width at full scale, code 23 | 1.5 to 4 us | 2.43 us |  |  | full_scale_typical |
+| Full-scale rate, typical code 23 | 98 to 102 kHz | 100.16 kHz (sim) |  |  | full_scale_typical |
+| Supply current at full scale | 15 uA max | 12.46 uA (sim) |  |  | full_scale_typical |
+| PULSE width at full scale, code 23 | 1.5 to 4 us | 2.43 us (sim) |  |  | full_scale_typical |
 | Full-scale rate, the model's code | 98 to 102 kHz | 100.27 kHz at code 23 | 100.32 kHz at code 3 | 100.17 kHz at code 50 | trimmed |
 | Rate at 25 mV, same code | 49 to 51 kHz | 50.17 kHz | 50.36 kHz | 49.95 kHz | trimmed |
 | Reversal delay, OUT - VK at its tap to the switch gates | 100 ns max | 65.6 ns | 69.6 ns | 55.7 ns | trimmed |
@@ -79,7 +79,7 @@ with its reason.
 | Watchdog period | 1.2 to 4 ms | 2.33 ms (sim) | 3.38 ms (sim) | 1.43 ms (sim) | watchdog |
 | Input resistance change, -20 to 85 C | 0.2% budget | 0.015% | 0.186% | 0.264% | resistance_tc |
 | OTA A offset in the drawn core, no mismatch | 20 uV | -4.80 uV | -3.86 uV | -6.39 uV | core_offset (integrator_core.toml) |
-| INL, 16 model points after trim | 0.3% max (0.1% stretch) | 0.025% at code 23 | 0.150% at code 3 | 0.062% at code 50 | linearity |
+| INL, 16 model points after trim | 0.3% max (0.1% stretch) | 0.030% at code 23 (sim) | 0.150% at code 3 | 0.062% at code 50 | linearity |
 | Full-scale drift, trimmed at one end of -20 to 85 C and run at the other, model | 0.2% | 0.418% | 0.261% | 0.356% | drift |
 | Model against transistors at full scale, same code | 1% max | +0.031% | +0.086% | -0.112% | trimmed |
 | Calibration time, model and logic, worst of three cases | 30 ms max | 27.2 ms | 28.1 ms | 26.5 ms | calibration |
