@@ -71,19 +71,19 @@ with its reason.
 | READY's rise after the start of a 10 us ramp (sim) | 30 us max | 6.99 us | 9.24 us | 5.18 us | bias_startup |
 | Window comparator decision at 40 mV/us | 50 ns budget | 65.6 ns | 76.6 ns | 56.3 ns | comparators |
 | Window trips, high and low | 10 mV | 2.4, -0.6 mV | 1.5, 2.4 mV | 1.5, 0.6 mV | comparators |
-| Handover trip and hysteresis | 10 mV, 0 to 10 mV | 0.5, 5.6 mV | 0.3, 7.9 mV | 0.5, 5.0 mV | comparators |
+| Handover trip and hysteresis | 10 mV, 0 to 10 mV | -0.09, 3.8 mV (sim) | -0.24, 4.9 mV (sim) | -0.17, 3.2 mV (sim) | comparators |
 | Wrong decisions with OUT at either rail, both comparators | 0 | 0 | 0 | 0 | comparators |
 | Extra SLOPE edges with VK stepped back 9 mV | 0 | 0 | 0 | 0 | comparators_chatter |
 | Window width error at 50 mV | 0.8 mV | 0.08 mV | -0.06 mV | -0.64 mV | comparators_match |
 | Window width error, 3 sigma of 30 samples | 0.8 mV | 3.47 mV |  |  | comparators_match |
-| Handover trip over 30 samples | 10 mV | 14 of 30 samples without a trip |  |  | comparators_handover |
+| Handover trip and hysteresis over 30 samples | 10 mV, 0 to 10 mV | -5.37 to +5.35 mV, 6.78 to 8.18 mV (sim) |  |  | comparators_handover |
 | One-shot width (sim) | 1.5 to 4 us | 2.86 us | 3.43 us | 1.88 us | one_shot |
 | One-shot edge pulse (sim) | 10 ns min | 64.1 ns | 102.6 ns | 41.7 ns | one_shot |
 | SLOPE edges without exactly one PULSE (sim) | 0 | 0 | 0 | 0 | one_shot |
-| Watchdog period | 1.2 to 4 ms | 2.32 ms | 3.38 ms | 1.42 ms | watchdog |
+| Watchdog period | 1.2 to 4 ms | 2.33 ms (sim) | 3.38 ms (sim) | 1.43 ms (sim) | watchdog |
 | Input resistance change, -20 to 85 C | 0.2% budget | 0.015% | 0.186% | 0.264% | resistance_tc |
 | OTA A offset in the drawn core, no mismatch | 20 uV | -4.80 uV | -3.86 uV | -6.39 uV | core_offset (integrator_core.toml) |
-| INL, 16 model points after trim | 0.3% max (0.1% stretch) | 0.025% at code 23 | 0.150% at code 3 | 0.062% at code 50 | linearity |
+| INL, 16 model points after trim | 0.3% max (0.1% stretch) | 0.030% at code 23 (sim) | 0.150% at code 3 | 0.062% at code 50 | linearity |
 | Full-scale drift, trimmed at one end of -20 to 85 C and run at the other, model | 0.2% | 0.418% | 0.261% | 0.356% | drift |
 | Model against transistors at full scale, same code | 1% max | +0.031% | +0.086% | -0.112% | trimmed |
 | Calibration time, model and logic, worst of three cases | 30 ms max | 27.2 ms | 28.1 ms | 26.5 ms | calibration |
