@@ -172,3 +172,106 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
        5.39 MHz at -20 and 85 C at tt). The term 1/(2·pi·fu·R·C) is about 2.3% of full scale, and its
        change with temperature gives most of the 0.42% drift at tt. The finding stands: the row
        ``full_scale_drift`` is in ``signoff/pending``, and no fix is built.
+   * - R17
+     - The handover comparator's first stage, with cross-coupled loads at 0.8 and small devices, gave no
+       trip in 14 of 30 mismatch samples and spread the others over -35 to +44 mV.
+     - serious
+     - A first stage of 2/8 um input devices on 125 nA tails, loaded by long NMOS sinks with no positive
+       feedback, a second pair with loads cross-coupled at 0.6, and a latch on a defined 75 nA tail whose
+       trip, referred back through the gain, is the hysteresis.
+     - ``comparators_handover`` over 30 samples at tt (sim): trips -5.37 to +5.35 mV, hysteresis 6.78
+       to 8.18 mV, every sample trips; ``comparators`` (sim) 3.2 to 4.9 mV of hysteresis at the three
+       corners.
+   * - R18
+     - The window comparator's width error over mismatch is 3.47 mV at 3 sigma against 0.8 mV.
+     - serious
+     - A matched first stage with a gain of 10 or more is being designed; it is not in the converter yet.
+     - ``comparators_match`` (``window_width_match``); the row stays in ``signoff/pending``.
+   * - R19
+     - The one-shot's edge pulse of about 1 ns at the fast corner was shorter than a solver step, and
+       its width left 1.5 to 4 us at two crossings.
+     - serious
+     - Each SLOPE edge is delayed by 12.5 nA from the bias charging a gate, and the width ends where
+       sixteen reference units turn off at the reference's current, so current and threshold both come
+       from the bias.
+     - ``one_shot`` (sim, schematic): edge pulse 64.1, 102.6 and 41.7 ns and width 2.86, 3.43 and
+       1.88 us at tt, slow and fast, row ``one_shot_edge``; crossings 34.2 to 103.1 ns and 1.90 to
+       3.39 us (``doc/crossings.rst``).
+   * - R20
+     - READY rose at 1.063 V on the 10 us ramp at the slow corner and at up to 1.080 V at the cold
+       crossings.
+     - serious
+     - A static threshold: VDD less a drop from a copy of the bias resistor's current, against an NMOS
+       threshold on that copy, with about 25 mV of hysteresis.
+     - ``bias_startup`` (sim): static trip 0.944 to 0.986 V on 1 ms and 10 ms ramps at every corner and
+       crossing (row ``ready_static_trip``), 0.948 to 1.002 V over 30 samples at slow
+       (``ready_static_trip_match``), 10 us ramp 0.684 to 0.997 V (``ready_threshold`` met).
+   * - R21
+     - The calibration tap runs 2.2% slower than the shunt path at the fast corner.
+     - serious
+     - Not built yet.
+     - ``calibration_tap_fast`` in ``signoff/pending``.
+   * - R22
+     - Whole-circuit runs stop at the comparators' regenerative edges (the window comparator's keeper).
+     - serious
+     - The handover comparator, the swap dwell and the watchdog's threshold now regenerate without a
+       keeper (a latch on a defined current, and Schmitt stages after the gain). The window
+       comparator's keeper is still in the converter.
+     - Every whole-circuit run of the sign-off; the runs that still stop are listed in
+       ``signoff/pending`` with the node that ngspice named.
+   * - R23
+     - CI took 115 minutes and 742 CPU minutes on eight cores.
+     - serious
+     - ``.ci/run`` prints its CPU and wall minutes. The logic's release moved to a deck of the bias and
+       the logic (16 s of CPU in place of part of a 45-minute start-up run), the start-up run ends at
+       140 us, and each whole-circuit run prints ngspice's time points and CPU time. A relaxed relative
+       tolerance (1e-3) cut a typical full-scale run from 425 to 98 to 171 s of CPU, but it lost PULSE
+       with the old one-shot and stops in the window comparator's keeper with the new one, so the
+       tolerances are unchanged.
+     - The CPU minutes printed at the end of ``.ci/run``.
+   * - R24
+     - The first period after a rail phase at 85 C runs a third slow.
+     - serious
+     - Not found yet.
+     - ``recovery`` (``recovery_resume``, ``recovery_rate``) in ``signoff/pending``.
+   * - R25
+     - The residual delay spreads from +39.4 to -27.3 ns over the corners.
+     - minor
+     - Waits for the window comparator whose delay follows the bias; k is not set again yet.
+     - ``trimmed`` (``effective_delay_ns``, ``model_delay_error_ns``).
+   * - R26
+     - The calibration rule guarded the wrong nodes.
+     - serious
+     - Not built yet.
+     - ``calibration_tap_fast`` in ``signoff/pending``.
+   * - R27
+     - On the 10 us ramp READY measures the bias's lag, not a threshold.
+     - serious
+     - The static trip is held on 1 ms and 10 ms ramps, and the 10 us ramp must give READY within 30 us.
+     - ``bias_startup`` (sim): READY 6.99, 9.24 and 5.18 us after the ramp's start at tt, slow and fast
+       (row ``ready_rise``).
+   * - R28
+     - One gain stage into a Schmitt stage cannot decide in 50 ns.
+     - serious
+     - Waits for the window comparator's redesign.
+     - ``comparators`` (``comparator_decision``), in ``signoff/pending``.
+   * - R29
+     - Relaxed tolerances can move the difference figures.
+     - serious
+     - No tolerance was relaxed, so no comparison is needed yet. The relaxed runs tried are recorded in
+       the design failures.
+     - A recorded comparison, once a tolerance changes.
+   * - R30
+     - The port table gave the pulse width as 1 us.
+     - minor
+     - The port table says 1.5 to 4 us.
+     - ``one_shot`` and ``trimmed``.
+   * - R31
+     - The counting windows started inside the start-up transient.
+     - serious
+     - trimmed counts full scale and the tap from the fourth pulse over eight intervals and 25 mV from
+       the third over four, low_input from the second over four, supply_range from the fourth over
+       eight, and each prints the rate over each half of its window, whole periods each.
+     - Rows ``trimmed_settled``, ``low_input_settled`` and ``supply_range_settled`` (0.05%). At tt the
+       trimmed halves agree within 0.006%, at fast within 0.004% (sim); make transfer records td from a
+       fit over seven inputs.
