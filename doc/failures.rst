@@ -475,3 +475,11 @@ Block benches that stop after the bias change
    comparator (vwin#branch), after an operating point that failed and fell back to a transient one. The
    previous bias with an inert 6.7 MOhm branch added stops at the same point, so the window comparator's
    decision at that corner is one small change away from stopping. It is not mended.
+
+Longer counting window at the slow corner
+   With the counting window moved past the start-up transient (fourth pulse, eight intervals), the
+   slow corner's full-scale run of ``trimmed`` (code 3, old one-shot and handover comparator) stopped
+   with 'timestep too small' at 154.2 us, naming vref, after 28,637 accepted time points and 801 s of
+   CPU. The shorter window of the earlier benches had ended at 133 us, before this point. The stop is
+   of the kind recorded above for the window comparator's keeper, so the longer window exposes it
+   rather than causing it.
