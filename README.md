@@ -120,8 +120,16 @@ Run the tests:
 
 `bash .ci/run` installs what is missing, builds the logic and the layout from source, runs `signoff run`
 on each configuration in `signoff/` (the models configuration and the drawn core's analog
-configuration), prints `signoff/pending` and runs the tests. The whole-circuit benches dominate its time
-and take over an hour on eight cores.
+configuration), prints `signoff/pending`, runs the tests and prints its own CPU minutes (user and
+system, its children included) and wall minutes. The whole-circuit benches dominate its time. Each of
+their runs ends its log with ngspice's time points and CPU time (`rusage all`), so the cost of every run
+can be read from `build/signoff/*/spec/*/*/run.log` or the command benches' run logs.
+
+Run the whole circuit at its trimmed code at 2.5, 5, 10, 20, 30, 40 and 50 mV at each corner against the
+model (outside CI; several CPU hours). Each corner's points and every run that stopped go to
+`build/transfer_CORNER.txt`, with the delay from a fit of the pulse interval against the inverse input:
+
+    make transfer
 
 ## Departures from the specification
 
@@ -150,5 +158,5 @@ is a ratio of like resistors, and R·C is trimmed to a constant, so k·R·C is t
 | `benches/` | ngspice decks and the command benches (`trimmed.py`, `low_input.py`, `delay_terms.py`, the model's `model.py`, `linearity.py` and `drift.py`, the calibration bench `calibration.py` around the model, and the logic's `logic_reset.sh` and `logic_flow.sh`) |
 | `measure/` | Pulse-rate, first-valid-pulse and INL measurement, with tests in `tests/` |
 | `signoff/` | The models configuration (`fount_tally.toml`), the drawn core's analog configuration (`integrator_core.toml`), the locked limits and the pending list |
-| `sweeps/` | Runs too long for CI: the crossings of the ranges (`make crossings`), 1 mV at the fast corner (`make one-millivolt`), the delay terms (`make delay-terms`) and the model's full scale over temperature, which `make plots` draws with the linearity points into the datasheet's plots (`doc/plots.py`) |
+| `sweeps/` | Runs too long for CI: the crossings of the ranges (`make crossings`), 1 mV at the fast corner (`make one-millivolt`), the delay terms (`make delay-terms`), the transfer curve on transistors (`make transfer`) and the model's full scale over temperature, which `make plots` draws with the linearity points into the datasheet's plots (`doc/plots.py`) |
 | `doc/` | The datasheet, design review, design failures, the crossings record and the plots |
