@@ -48,18 +48,21 @@ with its reason.
 | Full-scale rate, typical code 23 (sim) | 98 to 102 kHz | 100.28 kHz |  |  | full_scale_typical |
 | Supply current at full scale (sim) | 15 uA max | 12.49 uA |  |  | full_scale_typical |
 | PULSE width at full scale, code 23 (sim) | 1.5 to 4 us | 2.83 us |  |  | full_scale_typical |
-| Full-scale rate, the model's code | 98 to 102 kHz | 100.27 kHz at code 23 | 100.32 kHz at code 3 | 100.17 kHz at code 50 | trimmed |
-| Rate at 25 mV, same code | 49 to 51 kHz | 50.17 kHz | 50.36 kHz | 49.95 kHz | trimmed |
-| Reversal delay, OUT - VK at its tap to the switch gates | 100 ns max | 65.6 ns | 69.6 ns | 55.7 ns | trimmed |
-| PULSE width at full scale, the model's code | 1.5 to 4 us | 2.48 us | 3.40 us | 1.69 us | trimmed |
-| Residual delay, T(50 mV) - T(25 mV)/2 | 40 ns, magnitude | +7.0 ns | +39.4 ns | -27.3 ns | trimmed |
-| Model's residual delay against the transistors' | 10 ns, magnitude | -2.5 ns | -8.6 ns | +13.9 ns | trimmed |
-| Calibration tap against the shunt path |  | +0.01% | +0.08% | -2.20% | trimmed |
-| Rate at 2.5 mV | 4.75 to 5.25 kHz | 5.02 kHz at code 23 | 5.05 kHz at code 3 | - (missed pulses) | low_input |
-| Supply sensitivity, 1.08 to 1.32 V | 1% max | - | - | 0.353% | supply_range |
+| Full-scale rate, the model's code | 98 to 102 kHz | 100.16 kHz at code 23 | - (code 3) | 100.07 kHz at code 50 | trimmed |
+| Rate at 25 mV, same code | 49 to 51 kHz | 50.15 kHz | - | 49.93 kHz | trimmed |
+| Reversal delay, OUT - VK at its tap to the switch gates | 100 ns max | 65.7 ns | - | 55.9 ns | trimmed |
+| PULSE width at full scale, the model's code | 1.5 to 4 us | 2.85 us | - | 1.87 us | trimmed |
+| Residual delay, T(50 mV) - T(25 mV)/2 | 40 ns, magnitude | +15.2 ns | - | -20.9 ns | trimmed |
+| Model's residual delay against the transistors' | 10 ns, magnitude | -9.2 ns | - | +8.0 ns | trimmed |
+| Calibration tap against the shunt path |  | +0.01% | - | -2.20% | trimmed |
+| Second half of each counting window against the first | 0.05%, magnitude | 0.0004% | - | 0.0002% | trimmed |
+| Rate at 2.5 mV | 4.75 to 5.25 kHz | 5.02 kHz at code 23 | 5.05 kHz at code 3 | 5.04 kHz at code 50 | low_input |
+| Second period at 2.5 mV against the first | 0.05%, magnitude | 0.007% | 0.006% | 0.0001% | low_input |
+| Supply sensitivity, 1.08 to 1.32 V | 1% max | 0.266% | - | see below | supply_range |
 | Residual offset A, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 13.7 uV |  |  | autozero |
 | Residual offset B, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 12.6 uV |  |  | autozero |
-| First valid pulse after a 10 us ramp (CAL_SEL at 265.5, 267.5, 265.5 us) | 200 us max | 22.3 us | 31.7 us | 15.2 us | startup |
+| First valid pulse after a 10 us ramp | 200 us max | 23.1 us | 31.9 us | 15.3 us | startup |
+| CAL_SEL after the logic's 256 us wait, bias and logic (sim) | 300 us max | 265.5 us | 266.5 us | 263.5 us | logic_release |
 | Recovery, time to resume at 2.5 mV, 3 samples | 400 us max |  |  | 352.6 and 552.6 us, the third stopped at 4.23 ms | recovery |
 | Rate at 2.5 mV after recovery, 3 samples | 4.75 to 5.25 kHz |  |  | 3.26 and 5.02 kHz, the third stopped | recovery |
 | Integrator loop phase margin, codes 0, 32, 63 | 60 deg min | 74.1 deg | 73.4 deg | 66.9 deg | integrator_loop |
@@ -85,7 +88,7 @@ with its reason.
 | OTA A offset in the drawn core, no mismatch | 20 uV | -4.80 uV | -3.86 uV | -6.39 uV | core_offset (integrator_core.toml) |
 | INL, 16 model points after trim | 0.3% max (0.1% stretch) | 0.030% at code 23 (sim) | 0.150% at code 3 | 0.062% at code 50 | linearity |
 | Full-scale drift, trimmed at one end of -20 to 85 C and run at the other, model | 0.2% | 0.418% | 0.261% | 0.356% | drift |
-| Model against transistors at full scale, same code | 1% max | +0.031% | +0.086% | -0.112% | trimmed |
+| Model against transistors at full scale, same code | 1% max | +0.123% | - | -0.029% | trimmed |
 | Calibration time, model and logic, worst of three cases | 30 ms max | 27.2 ms | 28.1 ms | 26.5 ms | calibration |
 | Calibration bench failures | 0 | 0 | 0 | 0 | calibration |
 | Unknown outputs after reset, Icarus | 0 | 0 |  |  | logic_reset |
