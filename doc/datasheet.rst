@@ -217,26 +217,26 @@ Open items
 The following characteristics are not met yet, or have no figure at some corner. ``signoff/pending``
 lists each with its figures.
 
-* Rate at 2.5 mV at the fast corner. The half periods are right after the calibration switch was
-  repaired (5.04 kHz in a plain whole-circuit deck), but the one-shot dropped some falling SLOPE edges at
-  that corner, so the bench found too few pulses. The one-shot has since been rebuilt with an edge
-  pulse of 34 ns or more at every corner, and the 2.5 mV run has not been repeated with it.
+* The slow corner's full-scale, 25 mV and tap runs stop with 'timestep too small' in the window
+  comparator's keeper loop, once their counting windows start after the start-up transient (the fourth
+  pulse). The table's slow figures for those rows come from the earlier, shorter windows. In the
+  sign-off run with the rebuilt handover comparator, one-shot and READY the typical and fast corners
+  give 100.16 and 100.07 kHz at full scale and 50.15 and 49.93 kHz at 25 mV, and the rate at 2.5 mV is
+  5.02, 5.05 and 5.04 kHz at the three corners.
 * Calibration at the fast corner. On the transistors the calibration tap runs 2.2% slower than the shunt
   path at 85 C, so a calibration there would leave full scale about 2% high. The model does not carry
   the cause, a leak of the shunt switches during calibration, so the calibration bench does not see it.
 * Full-scale drift after one trim is 0.26 to 0.42% from -20 to 85 C against 0.2% (model). Most of it
   comes from the OTA's bandwidth, which falls with temperature. The input resistance alone drifts by
   0.26% at the fast corner, against its own 0.2% budget.
-* Supply sensitivity has no figure at the typical and slow corners, because the whole-circuit runs
-  stop with 'timestep too small' in the window comparator's keeper loop.
+* Supply sensitivity is 0.27% at the typical corner and 0.36% at the fast corner in the sign-off run
+  with the rebuilt decisions, and has no figure at the slow corner, because its 1.08 V run stops with
+  'timestep too small' at 57.9 us.
 * The window comparator decides in 56 to 77 ns against its 50 ns budget, and its width error over
   mismatch is 3.5 mV at 3 sigma against 0.8 mV. The converter's own rows above meet their limits with
   these blocks, but the mismatch spread is not yet covered by a whole-circuit run.
 * The recovery samples at the fast corner and the model's residual delay at the fast corner (13.9 ns
   from the transistors' against 10 ns) are open.
-* With the rebuilt supply sense in the bias, the comparators bench stops with 'timestep too small' at
-  the slow corner, inside the window comparator's decision, so the comparator figures at that corner
-  above come from the run before the change.
 
 Calibration logic
 ^^^^^^^^^^^^^^^^^
