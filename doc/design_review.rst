@@ -228,7 +228,9 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
        tolerance (1e-3) cut a typical full-scale run from 425 to 98 to 171 s of CPU, but it lost PULSE
        with the old one-shot and stops in the window comparator's keeper with the new one, so the
        tolerances are unchanged.
-     - The CPU minutes printed at the end of ``.ci/run``.
+     - The CPU minutes printed at the end of ``.ci/run``. The run with the rebuilt handover comparator,
+       one-shot and READY spent over 380 CPU minutes in ngspice analyses before its planted faults, so
+       the budget is not met (``ci_cpu_budget`` in ``signoff/pending``).
    * - R24
      - The first period after a rail phase at 85 C runs a third slow.
      - serious
@@ -273,5 +275,5 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
        the third over four, low_input from the second over four, supply_range from the fourth over
        eight, and each prints the rate over each half of its window, whole periods each.
      - Rows ``trimmed_settled``, ``low_input_settled`` and ``supply_range_settled`` (0.05%). At tt the
-       trimmed halves agree within 0.006%, at fast within 0.004% (sim); make transfer records td from a
-       fit over seven inputs.
+       trimmed halves agree within 0.0004% and at fast within 0.0002%, and the 2.5 mV periods within
+       0.007% at every corner (CI run). make transfer, which fits td over seven inputs, has not run.

@@ -33,9 +33,11 @@ successive-approximation search sets a six-bit capacitor trim against a 50 mV ta
 
 ## Results
 
-The figures below come from the sign-off run of CI (`bash .ci/run` on a clean clone) on this machine
-for the circuit with the repaired calibration switch and the model's code search, except those marked
-(sim), which come from `signoff sim` runs of the same bench at that corner. Whole-circuit benches and
+The figures below come from sign-off runs of CI (`bash .ci/run` on a clean clone) on this machine. The
+trimmed, low_input, supply_range and startup rows come from the run with the rebuilt handover comparator,
+one-shot and READY (whose recovery samples, planted faults and drawn-core sign-off had not finished when
+these figures were taken), the other rows from the earlier run with the repaired calibration switch and
+the model's code search, and those marked (sim) from `signoff sim` runs of the same bench at that corner. Whole-circuit benches and
 `autozero` simulate the extracted integrator_core with the other blocks as schematics (transistors with
 junction areas and estimated wire loads). The block benches simulate schematics. The typical corner is
 tt at 1.2 V and 27 C, the slow corner ss at 1.08 V and -20 C with worst-case passives, and the fast
