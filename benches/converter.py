@@ -225,7 +225,7 @@ def trim_sources(code, vdd):
     return "\n".join(lines)
 
 
-def converter_deck(env, code, input_mv, cal, first=4, pulses=8, stop_us=None, delay=False, saves="", extra=""):
+def converter_deck(env, code, input_mv, cal, first=4, pulses=4, stop_us=None, delay=False, saves="", extra=""):
     """Whole-circuit deck that counts pulses first to first + pulses.
 
     A pulse comes at each half period, so the window holds whole periods, and a window of two
@@ -235,8 +235,11 @@ def converter_deck(env, code, input_mv, cal, first=4, pulses=8, stop_us=None, de
         raise BenchError("a window of %d pulse intervals does not hold whole periods" % pulses)
     vdd = env["vdd"]
     half_period_us = 10.0 * FULL_SCALE_MV / input_mv
+    # The first pulse comes about 25 us plus 0.6 of a half period after the supply ramp starts
+    # (23 to 32 us at full scale, 120 to 150 us at 2.5 mV), and the run ends 6% of the window
+    # after the last counted pulse is due.
     if stop_us is None:
-        stop_us = 30.0 + half_period_us * (first + pulses) * 1.15
+        stop_us = 35.0 + half_period_us * (first + pulses - 0.4) * 1.06
     measures = RATE_MEASURES.format(first=first, last=first + pulses, count=pulses)
     if pulses % 4 == 0:
         measures += HALVES_MEASURES.format(middle=first + pulses // 2, half=pulses // 2)

@@ -37,14 +37,15 @@ CPL pulse 0 100f
 .options method=gear reltol=1e-4 chgtol=3e-16
 * Limit the step to 20 ns, since 100 ns steps across a comparator edge stopped runs with
 * "timestep too small" at random edges.
-.tran 100n 135u 0 20n
+* The eighth pulse comes by about 105 us.
+.tran 100n 115u 0 20n
 .control
 save v(pulse) i(VDD)
 run
 meas tran t1 when v(pulse)=0.6 rise=4
-meas tran t2 when v(pulse)=0.6 rise=12
+meas tran t2 when v(pulse)=0.6 rise=8
 meas tran w1 trig v(pulse) val=0.6 rise=4 targ v(pulse) val=0.6 fall=4
-let rate = 8/(t2-t1)/1000
+let rate = 4/(t2-t1)/1000
 echo "pulse_khz = $&rate"
 meas tran iavg avg i(VDD) from=$&t1 to=$&t2
 let isup = -iavg*1e6

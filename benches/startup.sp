@@ -47,7 +47,7 @@ RT0 t0_s t0 1k
 * Limit the step to 20 ns, since 100 ns steps across a comparator edge stopped runs with
 * "timestep too small" at random edges. The run ends before the logic's 256 us wait does, so the
 * code in force is the logic's reset code throughout; logic_release shows the wait's end.
-.tran 100n 140u 0 20n
+.tran 100n 100u 0 20n
 .control
 save v(pulse) v(ready) v(cs) v(vdd)
 run

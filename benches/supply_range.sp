@@ -32,17 +32,17 @@ CPL pulse 0 100f
 .options method=gear reltol=1e-4 chgtol=3e-16
 * Limit the step to 20 ns, since 100 ns steps across a comparator edge stopped runs with
 * "timestep too small" at random edges. The fixed code runs near 84 kHz at the slow corner, so the
-* fourth to twelfth pulses need about 140 us.
-.tran 100n 170u 0 20n
+* eighth pulse comes by about 120 us.
+.tran 100n 135u 0 20n
 .control
 save v(pulse)
 
 * run at 1.08 V
 run
 meas tran ta when v(pulse)=0.6 rise=4
-meas tran tm when v(pulse)=0.6 rise=8
-meas tran tb when v(pulse)=0.6 rise=12
-let period_low = (tb-ta)/8
+meas tran tm when v(pulse)=0.6 rise=6
+meas tran tb when v(pulse)=0.6 rise=8
+let period_low = (tb-ta)/4
 let halves_low = 100*((tm-ta)/(tb-tm) - 1)
 set low = "$&period_low"
 set low_halves = "$&halves_low"
@@ -52,9 +52,9 @@ alterparam vsup=1.32
 reset
 run
 meas tran tc when v(pulse)=0.6 rise=4
-meas tran tn when v(pulse)=0.6 rise=8
-meas tran td when v(pulse)=0.6 rise=12
-let period_high = (td-tc)/8
+meas tran tn when v(pulse)=0.6 rise=6
+meas tran td when v(pulse)=0.6 rise=8
+let period_high = (td-tc)/4
 let halves_high = 100*((tn-tc)/(td-tn) - 1)
 
 let change = abs(100*($low/period_high - 1))

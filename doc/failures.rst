@@ -483,3 +483,24 @@ Longer counting window at the slow corner
    CPU. The shorter window of the earlier benches had ended at 133 us, before this point. The stop is
    of the kind recorded above for the window comparator's keeper, so the longer window exposes it
    rather than causing it.
+
+Relaxed solver tolerances on the whole circuit
+   With the window comparator rebuilt without its keeper, the typical full-scale deck
+   (``full_scale_typical`` at tt, code 23, extracted core) was run once with each of several solver
+   settings against the settings of every whole-circuit deck (gear, reltol 1e-4, chgtol 3e-16, steps
+   of 20 ns at most), which gave 100.659 kHz and 12.8165 uA from 29,231 accepted time points. With
+   reltol 1e-3 the run stops with 'timestep too small' at 32.7 us, with the default charge tolerance
+   or 3e-16 and with step limits of 20 ns, 100 ns or none. It also stops, between 13.7 and 36.4 us,
+   with trapezoidal integration, gmin 1e-11, itl4 100, pivrel 1e-2, the Sparse solver in place of KLU,
+   rshunt 1e12, abstol 1e-10 with vntol 1e-5, and maxord 1. The named node is the first node of the
+   deck that the solver tests (vref, en, t5 or sp), and the nodes that move fastest at the stop are
+   those of the swap dwell in the phase generator. Removing the dwell's Schmitt feedback, giving it
+   ideal capacitors in place of its MIM loads, or adding 9 fF at its output each moved the stop to
+   another time (5.9 to 16.6 us), so the stop belongs to no single block. With reltol 3e-4 and 20 ns
+   steps the run ends (100.654 kHz, 12.8154 uA, 21,505 points, 22% less CPU), but with 35 ns and 50 ns
+   limits it stops at 102 and 42.6 us. With reltol 1e-4 a 50 ns limit ends (100.659 kHz, 26,210 points)
+   and no limit stops at 26.4 us, and the default charge tolerance stops at 62.6 us. The 2.5 mV deck of
+   ``low_input`` at tt ran to its end with a 200 ns limit (5.03156 kHz, 19,372 points) and stopped at
+   795 us with a 100 ns limit. Since a setting that ends at one corner stops at another point of the
+   same run with a small change, the tolerances and the 20 ns limit are kept, and the whole-circuit
+   runs are shortened instead.
