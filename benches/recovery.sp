@@ -32,6 +32,11 @@ CPL pulse 0 100f
 .tran 1u 7.2m 0 200n
 .control
 save v(pulse) v(xdut.swap)
+
+* Stop after 80,000 time points. A run that parks and recovers takes about 50,000 (36,000 of them
+* from the step limit), and one that keeps handing over near the centre while parked takes 110,000
+* to over 400,000; it then gives no figures and fails.
+stop after 80000
 run
 
 * swaps seen while parked

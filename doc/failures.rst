@@ -504,3 +504,42 @@ Relaxed solver tolerances on the whole circuit
    795 us with a 100 ns limit. Since a setting that ends at one corner stops at another point of the
    same run with a small change, the tolerances and the 20 ns limit are kept, and the whole-circuit
    runs are shortened instead.
+
+Stored null drooping at the bottom rail
+   In the recovery deck at the fast corner (85 C, mismatch samples 2 and 3, with the keeper-free window
+   comparator), an OTA that integrates with OUT near 0 V loses its stored null. Its output-side storage
+   switch (one NMOS at VGS = 0 with 0.3 V across it) leaks about 0.3 nA out of the storage node, which
+   falls by 43 mV in about 150 us, a 5 to 6 mV input offset through the auxiliary pair. That is more
+   than the -5 mV of reversed input, so OUT climbs back to the centre, is handed over and re-nulled,
+   and the cycle repeats every 0.4 ms. Each handover restarts the watchdog, so it never swaps. In
+   sample 2 OUT ran on through VH and gave a PULSE during the reversed input, and the converter then
+   resumed from the top rail after 556.5 us. At the top rail the switch sits at VGS = -0.3 V and hardly
+   leaks. A split switch whose middle node a third device holds on the centre tap while the OTA
+   integrates kept the stored difference within 0.2 mV over 1.4 ms at the bottom rail (sample 3 deck
+   with the devices added to the extracted core), and sample 3 then swapped after 1796 us and resumed
+   at 4.911 kHz. It also leaks in proportion to the stored null while OUT is mid-range, so a 15.5 mV
+   null decayed by 5 mV over 1.6 ms. The fix is not in the converter, because the drawn core must be
+   redrawn with it and the autozero bench must first show its offset. This droop is the likely cause of
+   the slow first period after a rail phase at 85 C, which no run has confirmed yet.
+
+Handover hunting at the centre at zero input
+   When both OTAs' residual offsets (about 22 uV) move OUT toward the centre at zero input, HAND falls,
+   and 1 us later the incoming OTA connects with its output still at its storage level (0.3148 V
+   against 0.300 V). OUT steps by about 13 mV, more than the handover hysteresis, so HAND returns at
+   once, every 21 to 23 us. This ran from 0.28 to 1.03 ms in recovery sample 2 and from 2.45 to 3.0 ms
+   in sample 3. It makes no pulses, but it holds off the watchdog and costs 76,000 to 94,000 time
+   points per ms, so the recovery samples took 1,583 to over 5,970 CPU seconds. It is not mended. The
+   recovery deck now stops after 80,000 time points, so such a run fails with no figure instead of
+   holding CI for over an hour.
+
+Runts on SLOPE from the keeper-free window comparator
+   In recovery sample 3 the keeper-free window comparator gave a 3 to 4 ns runt on SLOPE at each VH
+   decision after recovery, then the real edge 42 to 860 ns later. Its latch output X swings only 0.1
+   to 0.3 V above its diode load, so the set device drives QB to about 0.66 V against its 70 nA pull-up,
+   near the NAND's switching level.
+
+Watchdog latch flipping in one step
+   In recovery sample 2 the watchdog's output latch flipped at 1026.93 us within a step of under 1 ns
+   while its set, reset and clear inputs were all low, at the start of a HAND edge. Nothing in the
+   circuit drives the latch there, so this is taken to be a solver jump at a CMOS latch node of about
+   1 fF. It was not investigated further.
