@@ -224,10 +224,11 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
      - serious
      - ``.ci/run`` prints its CPU and wall minutes. The logic's release moved to a deck of the bias and
        the logic (16 s of CPU in place of part of a 45-minute start-up run), the start-up run ends at
-       140 us, and each whole-circuit run prints ngspice's time points and CPU time. A relaxed relative
-       tolerance (1e-3) cut a typical full-scale run from 425 to 98 to 171 s of CPU, but it lost PULSE
-       with the old one-shot and stops in the window comparator's keeper with the new one, so the
-       tolerances are unchanged.
+       100 us, and each whole-circuit run prints ngspice's time points and CPU time. Every counting
+       window is two periods after its settling pulses, and each run ends 6% of its window after the
+       last counted pulse is due. The recovery deck stops after 80,000 time points, since its samples
+       that hunt at the centre took up to 5,970 CPU seconds. No relaxed tolerance or step limit ran
+       reliably (design failures), so the tolerances are unchanged.
      - The CPU minutes printed at the end of ``.ci/run``. The run with the rebuilt handover comparator,
        one-shot and READY spent over 380 CPU minutes in ngspice analyses before its planted faults, so
        the budget is not met (``ci_cpu_budget`` in ``signoff/pending``).
@@ -260,8 +261,11 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
    * - R29
      - Relaxed tolerances can move the difference figures.
      - serious
-     - No tolerance was relaxed, so no comparison is needed yet. The relaxed runs tried are recorded in
-       the design failures.
+     - No tolerance was relaxed, so no comparison is needed yet. Over twenty relaxed runs of the typical
+       full-scale and 2.5 mV decks are recorded in the design failures. Three ended (reltol 3e-4 with
+       20 ns steps, and step limits of 50 ns and 200 ns at reltol 1e-4), within 0.005% of the rate, and
+       the settings next to them stopped (35 and 50 ns limits at reltol 3e-4, a 100 ns limit on the
+       2.5 mV deck, no limit at reltol 1e-4).
      - A recorded comparison, once a tolerance changes.
    * - R30
      - The port table gave the pulse width as 1 us.
@@ -271,9 +275,9 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
    * - R31
      - The counting windows started inside the start-up transient.
      - serious
-     - trimmed counts full scale and the tap from the fourth pulse over eight intervals and 25 mV from
+     - trimmed counts full scale and the tap from the fourth pulse over four intervals and 25 mV from
        the third over four, low_input from the second over four, supply_range from the fourth over
-       eight, and each prints the rate over each half of its window, whole periods each.
+       four, and each prints the rate over each half of its window, whole periods each.
      - Rows ``trimmed_settled``, ``low_input_settled`` and ``supply_range_settled`` (0.05%). At tt the
        trimmed halves agree within 0.0004% and at fast within 0.0002%, and the 2.5 mV periods within
        0.007% at every corner (CI run). make transfer, which fits td over seven inputs, has not run.

@@ -485,7 +485,7 @@ Longer counting window at the slow corner
    rather than causing it.
 
 Relaxed solver tolerances on the whole circuit
-   With the window comparator rebuilt without its keeper, the typical full-scale deck
+   With the keeper-free window comparator candidate in place of the converter's, the typical full-scale deck
    (``full_scale_typical`` at tt, code 23, extracted core) was run once with each of several solver
    settings against the settings of every whole-circuit deck (gear, reltol 1e-4, chgtol 3e-16, steps
    of 20 ns at most), which gave 100.659 kHz and 12.8165 uA from 29,231 accepted time points. With
@@ -533,7 +533,7 @@ Handover hunting at the centre at zero input
    holding CI for over an hour.
 
 Runts on SLOPE from the keeper-free window comparator
-   In recovery sample 3 the keeper-free window comparator gave a 3 to 4 ns runt on SLOPE at each VH
+   In recovery sample 3 the keeper-free window comparator candidate gave a 3 to 4 ns runt on SLOPE at each VH
    decision after recovery, then the real edge 42 to 860 ns later. Its latch output X swings only 0.1
    to 0.3 V above its diode load, so the set device drives QB to about 0.66 V against its 70 nA pull-up,
    near the NAND's switching level.
