@@ -543,3 +543,22 @@ Watchdog latch flipping in one step
    while its set, reset and clear inputs were all low, at the start of a HAND edge. Nothing in the
    circuit drives the latch there, so this is taken to be a solver jump at a CMOS latch node of about
    1 fF. It was not investigated further.
+
+Keeper-free window comparator candidate
+   The candidate has a matched first stage of two PMOS input pairs on one load under common-mode
+   feedback, a second gain stage, and a latch on a 650 nA tail that sets an SR latch. It decides in
+   35.7, 44.3 and 23.1 ns at tt, slow and fast (comparators, sim) with no chatter at tt, and its
+   nominal width error is -0.250, -0.676 and -0.531 mV (comparators_match, sim), but it draws 3.2, 2.6
+   and 4.6 uA, and it is not in the converter for three reasons. First, over 30 mismatch samples its
+   width error spreads from -4.16 to +1.29 mV at tt (3.21 mV at 3 sigma against 0.8 mV) and much wider
+   at slow and fast, because the mismatch current of its first-stage sinks acts through the input
+   pairs' nonlinearity and does not cancel in the width. Second, its latch loads (0.2/0.3 um) have
+   about 16 mV of threshold mismatch, far beyond the 1.05 cross-coupled ratio, so a sample can leave
+   the latch not bistable with X at 0.27 V, and the set devices then fire on X alone and make runts on
+   SLOPE. A ratio that covers the mismatch adds about 20 ns at slow. Third, its first form gave the
+   model a negative t0 at fast and no delays at slow. That form tripped 28 mV early at slow because
+   the first-stage sink gate crept up over 10 us after a transient operating point, and in sample 29
+   the slow common-mode feedback let the gain resistor collapse the gain during a 0.5 us approach.
+   Fixed sinks on their own mirror with small trimmed sinks under the feedback mended both, and
+   widened the spread. Longer fixed sinks took 17 us to start, single start-up devices fed the sink
+   mirror in normal states (7.7 uA at fast), and a fixed part of 91% ran the trim out of range at fast.
