@@ -185,7 +185,10 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
    * - R18
      - The window comparator's width error over mismatch is 3.47 mV at 3 sigma against 0.8 mV.
      - serious
-     - A matched first stage with a gain of 10 or more is being designed; it is not in the converter yet.
+     - A keeper-free candidate with a matched first stage meets the decision and the nominal width at
+       every corner, but spreads 3.21 mV at 3 sigma at tt and its latch is not bistable in some
+       samples, so it is not in the converter (design failures, Keeper-free window comparator
+       candidate).
      - ``comparators_match`` (``window_width_match``); the row stays in ``signoff/pending``.
    * - R19
      - The one-shot's edge pulse of about 1 ns at the fast corner was shorter than a solver step, and
@@ -235,7 +238,10 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
    * - R24
      - The first period after a rail phase at 85 C runs a third slow.
      - serious
-     - Not found yet.
+     - Likely cause found in recovery runs of two samples: the output-side storage switch leaks about
+       0.3 nA at the bottom rail and the stored null droops by 43 mV in 150 us. A guarded split
+       switch held it within 0.2 mV in a copy of the extracted core, but it is not drawn into the core.
+       At zero input the handover also hunts at the centre. Both are in the design failures.
      - ``recovery`` (``recovery_resume``, ``recovery_rate``) in ``signoff/pending``.
    * - R25
      - The residual delay spreads from +39.4 to -27.3 ns over the corners.
