@@ -34,22 +34,23 @@ successive-approximation search sets a six-bit capacitor trim against a 50 mV ta
 ## Results
 
 The figures below come from sign-off runs of CI (`bash .ci/run` on a clean clone) on this machine. The
-trimmed, low_input, supply_range and startup rows come from the run with the rebuilt handover comparator,
-one-shot and READY (whose recovery samples, planted faults and drawn-core sign-off had not finished when
-these figures were taken), the other rows from the earlier run with the repaired calibration switch and
-the model's code search, and those marked (sim) from `signoff sim` runs of the same bench at that corner. Whole-circuit benches and
+full_scale_typical, trimmed, low_input, supply_range, startup and recovery rows come from the run whose
+whole-circuit decks count two periods after their settling pulses, the other rows from earlier CI runs,
+and those marked (sim) from `signoff sim` runs of the same bench at that corner. Whole-circuit benches and
 `autozero` simulate the extracted integrator_core with the other blocks as schematics (transistors with
 junction areas and estimated wire loads). The block benches simulate schematics. The typical corner is
 tt at 1.2 V and 27 C, the slow corner ss at 1.08 V and -20 C with worst-case passives, and the fast
 corner ff at 1.32 V and 85 C with best-case passives. A dash marks a run that stopped (with ngspice's
-'timestep too small', or at a run-time limit) before it gave a figure. Every miss and every dash is listed in `signoff/pending`
+'timestep too small', at a run-time limit or at the recovery deck's limit of 80,000 time points)
+before it gave a figure. At the slow corner the trimmed bench's full-scale and 25 mV runs gave 99.93
+and 50.30 kHz, but its tap run stopped at 55.5 us, so the bench gave no slow figures. Every miss and every dash is listed in `signoff/pending`
 with its reason.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Full-scale rate, typical code 23 (sim) | 98 to 102 kHz | 100.28 kHz |  |  | full_scale_typical |
-| Supply current at full scale (sim) | 15 uA max | 12.49 uA |  |  | full_scale_typical |
-| PULSE width at full scale, code 23 (sim) | 1.5 to 4 us | 2.83 us |  |  | full_scale_typical |
+| Full-scale rate, typical code 23 | 98 to 102 kHz | 100.16 kHz |  |  | full_scale_typical |
+| Supply current at full scale | 15 uA max | 12.52 uA |  |  | full_scale_typical |
+| PULSE width at full scale, code 23 | 1.5 to 4 us | 2.85 us |  |  | full_scale_typical |
 | Full-scale rate, the model's code | 98 to 102 kHz | 100.16 kHz at code 23 | - (code 3) | 100.07 kHz at code 50 | trimmed |
 | Rate at 25 mV, same code | 49 to 51 kHz | 50.15 kHz | - | 49.93 kHz | trimmed |
 | Reversal delay, OUT - VK at its tap to the switch gates | 100 ns max | 65.7 ns | - | 55.9 ns | trimmed |
@@ -57,16 +58,16 @@ with its reason.
 | Residual delay, T(50 mV) - T(25 mV)/2 | 40 ns, magnitude | +15.2 ns | - | -20.9 ns | trimmed |
 | Model's residual delay against the transistors' | 10 ns, magnitude | -9.2 ns | - | +8.0 ns | trimmed |
 | Calibration tap against the shunt path |  | +0.01% | - | -2.20% | trimmed |
-| Second half of each counting window against the first | 0.05%, magnitude | 0.0004% | - | 0.0002% | trimmed |
+| Second half of each counting window against the first | 0.05%, magnitude | 0.0006% | - | 0.0001% | trimmed |
 | Rate at 2.5 mV | 4.75 to 5.25 kHz | 5.02 kHz at code 23 | 5.05 kHz at code 3 | 5.04 kHz at code 50 | low_input |
 | Second period at 2.5 mV against the first | 0.05%, magnitude | 0.007% | 0.006% | 0.0001% | low_input |
-| Supply sensitivity, 1.08 to 1.32 V | 1% max | 0.266% | - | see below | supply_range |
+| Supply sensitivity, 1.08 to 1.32 V | 1% max | 0.266% | - | 0.358% | supply_range |
 | Residual offset A, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 13.7 uV |  |  | autozero |
 | Residual offset B, mean + 3 sigma, 30 samples | 200 uV (50 uV stretch) | 12.6 uV |  |  | autozero |
 | First valid pulse after a 10 us ramp | 200 us max | 23.1 us | 31.9 us | 15.3 us | startup |
 | CAL_SEL after the logic's 256 us wait, bias and logic (sim) | 300 us max | 265.5 us | 266.5 us | 263.5 us | logic_release |
-| Recovery, time to resume at 2.5 mV, 3 samples | 400 us max |  |  | 352.6 and 552.6 us, the third stopped at 4.23 ms | recovery |
-| Rate at 2.5 mV after recovery, 3 samples | 4.75 to 5.25 kHz |  |  | 3.26 and 5.02 kHz, the third stopped | recovery |
+| Recovery, time to resume at 2.5 mV, 3 samples | 400 us max |  |  | 128.0 us, then a stop at 6.34 ms; two samples hit the 80,000-point limit | recovery |
+| Rate at 2.5 mV after recovery, 3 samples | 4.75 to 5.25 kHz |  |  | -, -, - | recovery |
 | Integrator loop phase margin, codes 0, 32, 63 | 60 deg min | 74.1 deg | 73.4 deg | 66.9 deg | integrator_loop |
 | Nulling loop phase margin | 45 deg min | 88.4 deg | 88.1 deg | 87.8 deg | nulling_loop |
 | Bias settling, 10 us and 1 ms ramps (sim) | 50 us max | 0, 0 us | 0.01, 0 us | 0, 0 us | bias_startup |
