@@ -37,7 +37,7 @@ CPL pulse 0 100f
 .options method=gear reltol=1e-4 chgtol=3e-16
 * Limit the step to 20 ns, since 100 ns steps across a comparator edge stopped runs with
 * "timestep too small" at random edges.
-* The eighth pulse comes by about 105 us.
+* The eighth pulse comes at about 82 us.
 .tran 100n 115u 0 20n
 .control
 save v(pulse) i(VDD)

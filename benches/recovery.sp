@@ -35,7 +35,7 @@ save v(pulse) v(xdut.swap)
 
 * Stop after 80,000 time points. A run that parks and recovers takes about 50,000 (36,000 of them
 * from the step limit), and one that keeps handing over near the centre while parked takes 110,000
-* to over 400,000; it then gives no figures and fails.
+* to over 300,000; it then gives no figures and fails.
 stop after 80000
 run
 

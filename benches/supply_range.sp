@@ -32,7 +32,7 @@ CPL pulse 0 100f
 .options method=gear reltol=1e-4 chgtol=3e-16
 * Limit the step to 20 ns, since 100 ns steps across a comparator edge stopped runs with
 * "timestep too small" at random edges. The fixed code runs near 84 kHz at the slow corner, so the
-* eighth pulse comes by about 120 us.
+* eighth pulse comes by about 95 us.
 .tran 100n 135u 0 20n
 .control
 save v(pulse)

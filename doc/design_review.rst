@@ -229,8 +229,8 @@ that bench is not built yet, the finding is listed in ``signoff/pending``.
        the logic (16 s of CPU in place of part of a 45-minute start-up run), the start-up run ends at
        100 us, and each whole-circuit run prints ngspice's time points and CPU time. Every counting
        window is two periods after its settling pulses, and each run ends 6% of its window after the
-       last counted pulse is due. The recovery deck stops after 80,000 time points, since its samples
-       that hunt at the centre took up to 5,970 CPU seconds. No relaxed tolerance or step limit ran
+       last counted pulse is due. The recovery deck stops after 80,000 time points, since one of its
+       samples that hunt at the centre ran for over 5,970 CPU seconds. No relaxed tolerance or step limit ran
        reliably (design failures), so the tolerances are unchanged.
      - The CPU minutes printed at the end of ``.ci/run``. The run with the rebuilt handover comparator,
        one-shot and READY spent over 380 CPU minutes in ngspice analyses before its planted faults, so

@@ -35,7 +35,7 @@ successive-approximation search sets a six-bit capacitor trim against a 50 mV ta
 
 The figures below come from sign-off runs of CI (`bash .ci/run` on a clean clone) on this machine. The
 full_scale_typical, trimmed, low_input, supply_range, startup and recovery rows come from the run whose
-whole-circuit decks count two periods after their settling pulses, the other rows from earlier CI runs,
+whole-circuit decks count two periods after their settling pulses (clean clone of 8fd46dd), the other rows from earlier CI runs,
 and those marked (sim) from `signoff sim` runs of the same bench at that corner. Whole-circuit benches and
 `autozero` simulate the extracted integrator_core with the other blocks as schematics (transistors with
 junction areas and estimated wire loads). The block benches simulate schematics. The typical corner is
